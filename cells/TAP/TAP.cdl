@@ -1,0 +1,6 @@
+* ------------------------------------------------------------------------------
+* TAP.cdl   schematic of the well and substrate tie
+* ------------------------------------------------------------------------------
+.SUBCKT TAP VDD VSS
+*.PININFO VDD:B VSS:B
+.ENDS
