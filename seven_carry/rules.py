@@ -9,6 +9,7 @@ value of the default table wins. The same order is kept here.
 """
 
 import json
+import math
 import os
 from pathlib import Path
 
@@ -59,7 +60,7 @@ class Rules:
         if name not in self._values:
             raise RuleError(f"no rule '{name}' in {', '.join(map(str, self.sources))}")
         value = self._values[name]
-        if isinstance(value, bool) or not isinstance(value, (int, float)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise RuleError(f"rule '{name}' is not a number: {value!r}")
         return float(value)
 
