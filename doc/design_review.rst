@@ -1,0 +1,82 @@
+.. ------------------------------------------------------------------------------
+.. design_review.rst   findings against the plan and their cover
+.. ------------------------------------------------------------------------------
+
+=========================
+seven_carry design review
+=========================
+
+1 Findings of the first review
+==============================
+
+The plan was reviewed before any design work, and every finding changed it. The table below gives each finding with its case, its severity, the fix now in the design, and the test or run that covers it. Where the part is not built yet, the row of ``signoff/pending`` that holds it is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Row
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A sum node of XNOR(PN, CI) already equals S, so the output inverter gave S = 1 at A = B = CI = 0.
+     - serious
+     - The sum node is SN = XNOR(P, CI) = !S and the output inverter gives S (``cells/FA_HYB_1/FA_HYB_1.cdl``).
+     - Not built yet: ``unbuilt:FA_HYB_1``. Signoff ``logic`` of FA_HYB_1 will cover it.
+   * - R2
+     - Without the cross-coupled PMOS, P and PN of XOR2_DCVSL_1 sat 32% to 41% below VDD while the buffered X and XN stayed within 1% of the rails, so a swing row on X and XN alone passed the fault.
+     - serious
+     - The swing row also judges P and PN at 5% of a rail, and both nets are labelled in the top cell.
+     - Not built yet: ``unbuilt:bench_swing`` and ``unbuilt:fault_xor2_no_keeper``.
+   * - R3
+     - The routed block of the central wave could not use every row cell.
+     - serious
+     - The adders block grows by wave and holds XOR2_DCVSL_1, INV_1 and TIEHILO in the central wave.
+     - Not built yet: ``seven_carry:routed`` and ``unbuilt:block_adders``.
+   * - R4
+     - The flow buffers ports and resizes or swaps cells, which breaks LVS against the structural netlist.
+     - serious
+     - Every instance is dont_touch, ports are not buffered and the repair passes are skipped.
+     - Not built yet: ``unbuilt:platform`` and ``unbuilt:instance_list_test``.
+   * - R5
+     - ``tapcell -distance`` at the in-row pitch left row starts more than ``LU_b`` from a substrate tie.
+     - serious
+     - TAP is tap and endcap, and ``seven_carry/template.py`` derives the distance from ``LU_b``, the tie width and one site.
+     - ``tests/test_template.py`` repeats tapcell's placement for both orientations and the row ends. The routed drc is not built yet (``seven_carry:routed``).
+   * - R6
+     - NWell and pSD ending on the side edges broke ``NW_c`` and ``pSD_c`` for a PMOS at a row end or beside TAP.
+     - serious
+     - NWell reaches 0.205 um and pSD 0.075 um past the side edges, and TAP carries pSD strips at its sides with an inset lower pSD.
+     - Signoff ``drc`` of every cell between taps and ``abutment`` in every pair and flip, passed in CI.
+   * - R7
+     - With the NMOS band at 0.95 um a gate contact closed both gap tracks.
+     - serious
+     - The NMOS band ends at 0.91 um, gate contacts sit at 1.05 to 1.21 um, and y = 1.47 is the through track.
+     - ``tests/test_template.py`` recomputes the gap from the rules with a case 5 nm past each limit. Signoff ``drc`` of FA_HYB_1 is not built yet (``unbuilt:FA_HYB_1``).
+   * - R8
+     - A 7 by 7 library at three corners costs about 2 CPU hours of transients.
+     - serious
+     - The budget is counted in transients, grids may be 5 by 5, steps follow each grid point and side states are pruned.
+     - Not built yet: ``unbuilt:characteriser``. ``.ci/run`` prints its wall and CPU time.
+   * - R9
+     - The kit's spiceinit follows ``$PDK``, which names another kit on this machine, and ngspice ran two threads.
+     - serious
+     - ``seven_carry/spiceinit.py`` writes paths from ``PDK_ROOT`` and ``set num_threads=1``.
+     - ``tests/test_spiceinit.py`` checks the model paths and runs a deck with ``PDK`` set to a wrong value.
+   * - R10
+     - At low VDD the slowest DCVSL edge never crossed inside a window scaled from 1.2 V.
+     - serious
+     - The sweep doubles its window a bounded number of times and lists a point that never settles as a miss.
+     - Not built yet: ``unbuilt:study_sweep``.
+   * - R11
+     - The contacted gate pitch of 0.51 um puts INV_1 on three sites.
+     - minor
+     - The template records each cell's site count.
+     - ``tests/test_template.py`` and signoff's ``INV_1.area_um2`` of 4.2336 um2.
+   * - R12
+     - A routed row without fill breaks ``NW_b`` and the pSD spacing in gaps of two sites or more.
+     - serious
+     - FILL1 and FILL2 come with the central cells.
+     - Signoff ``drc`` and ``abutment`` of FILL1 and FILL2 pass in CI. The routed drc is not built yet (``seven_carry:routed``).

@@ -1,0 +1,48 @@
+<!-- ------------------------------------------------------------------------------
+     README.md   the seven_carry standard-cell library
+     ------------------------------------------------------------------------------ -->
+
+# seven_carry
+
+seven_carry is a standard-cell library for the IHP SG13G2 process on a 7-track row of 2.94 um. It is built around the hybrid-CMOS full adder of "Energy-Efficient CMOS Full Adders" (Section III, Fig. 4) and is aimed at an open-shuttle tapeout. Every view is generated from source: layouts are drawn in Python on klayout.db with the project's own PCells, and LEF and Verilog are written from the layouts and schematics.
+
+## 1 Requirements
+
+The build needs the tools below on PATH and the kit under `PDK_ROOT`.
+
+| Tool | Use |
+|------|-----|
+| `PDK_ROOT` with `ihp-sg13g2` | rule tables, device models, DRC and LVS decks |
+| Python 3.11 with `venv` | layout scripts, LEF and Verilog writers, tests (packages in `requirements.txt`) |
+| ngspice | simulation with the project's own spiceinit |
+| KLayout, Magic, Netgen | used by `signoff` |
+| `signoff` | the project's sign-off |
+
+`signoff` is a tool the project needs and does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is on the list in `signoff/pending`.
+
+## 2 Use
+
+The library is built with
+
+    make
+
+and the tests and the sign-off are run with
+
+    make check
+
+`.ci/run` installs what the build needs into `build/`, runs `make check`, prints `signoff/pending`, and prints its wall and CPU time.
+
+## 3 Contents
+
+The source tree is laid out as below.
+
+| Folder | Contents |
+|--------|----------|
+| `seven_carry/` | row template, rule reader, layer table, PCells, layout helpers, LEF and Verilog writers, spiceinit |
+| `cells/CELL/` | hand-written schematic `CELL.cdl`, layout script `CELL.py`, generated Verilog `CELL.v` |
+| `lef/` | generated LEF of each cell and of the site |
+| `signoff/` | sign-off configuration, the locked limits file, the pending list |
+| `doc/` | design review table and design notes |
+| `tests/` | pytest files with their cases |
+
+The locked limits file `signoff/seven_carry.limits.toml` is the specification's part of the configuration and is never edited here.
