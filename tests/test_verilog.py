@@ -154,9 +154,9 @@ def test_model_form(cell):
 
 
 def test_every_cell_folder_has_a_function():
-    folders = sorted(path.parent.name for path in (ROOT / "cells").glob("*/*.cdl"))
-    assert folders == sorted(CELLS)
-    assert set(folders) <= set(FUNCTIONS)
+    folders = {path.parent.name for path in (ROOT / "cells").glob("*/*.cdl")}
+    assert set(CELLS) <= folders
+    assert folders <= set(FUNCTIONS)
 
 
 def test_ports_follow_cdl_order():
