@@ -2,6 +2,7 @@
 # conftest.py   shared fixtures of the seven_carry tests
 # ------------------------------------------------------------------------------
 
+import importlib.util
 import os
 import shutil
 from pathlib import Path
@@ -49,3 +50,20 @@ def spice_kit(tmp_path):
     for name in spiceinit.OSDI_MODELS:
         (kit / spiceinit.OSDI / name).write_bytes(b"")
     return tmp_path
+
+
+@pytest.fixture(scope="session")
+def cell_gds(tmp_path_factory):
+    """Writes a cell's GDS with its own layout script, once a session."""
+    folder = tmp_path_factory.mktemp("gds")
+    built = {}
+
+    def build(cell):
+        if cell not in built:
+            spec = importlib.util.spec_from_file_location(f"layout_{cell}", REPO / "cells" / cell / f"{cell}.py")
+            script = importlib.util.module_from_spec(spec)
+            spec.loader.exec_module(script)
+            built[cell] = script.draw().write(folder / f"{cell}.gds")
+        return built[cell]
+
+    return build
