@@ -154,9 +154,11 @@ def test_model_form(cell):
 
 
 def test_every_cell_folder_has_a_function():
-    folders = sorted(path.parent.name for path in (ROOT / "cells").glob("*/*.cdl"))
-    assert folders == sorted(CELLS)
-    assert set(folders) <= set(FUNCTIONS)
+    # a cell joins CELLS with its layout script; a schematic may come first
+    drawn = sorted(path.parent.name for path in (ROOT / "cells").glob("*/*.py"))
+    schematics = {path.parent.name for path in (ROOT / "cells").glob("*/*.cdl")}
+    assert drawn == sorted(CELLS)
+    assert set(drawn) <= schematics <= set(FUNCTIONS)
 
 
 def test_ports_follow_cdl_order():
