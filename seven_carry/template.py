@@ -124,8 +124,10 @@ def build(rules=None):
     gate_cont_top = snap_down(THROUGH_TRACK - half_m1 - r["M1_b"], grid)
     gate_cont_bottom = snap(gate_cont_top - r["Cnt_a"], grid)
     nmos_bottom = snap_up(r["Gat_c"] + r["Gat_b"] / 2, grid)
-    nmos_top = snap_down(min(gate_cont_bottom - r["Cnt_e"], WELL_EDGE - r["NW_d"], WELL_EDGE - r["pSD_j"]), grid)
-    pmos_bottom = snap_up(max(WELL_EDGE + r["NW_c"], WELL_EDGE + r["pSD_i"], gate_cont_top + r["Cnt_e"]), grid)
+    nmos_top = snap_down(min(gate_cont_bottom - r["Cnt_e"], gate_cont_bottom - r["Cnt_d"] - r["Gat_d"],
+                             WELL_EDGE - r["NW_d"], WELL_EDGE - r["pSD_j"]), grid)
+    pmos_bottom = snap_up(max(WELL_EDGE + r["NW_c"], WELL_EDGE + r["pSD_i"], gate_cont_top + r["Cnt_e"],
+                              gate_cont_top + r["Cnt_d"] + r["Gat_d"]), grid)
     pmos_top = snap_down(min(ROW_HEIGHT - r["NW_c"], ROW_HEIGHT - r["Gat_b"] / 2 - r["Gat_c"]), grid)
 
     # contacts in drain columns clear the rails

@@ -126,10 +126,8 @@ BINDING = [
     ({"Act_c": 0.38},            "Act_c at the end of a finger set"),
     ({"Cnt_f": 0.12},            "Cnt_f of an end contact"),
     ({"Cnt_f": 0.12},            "Cnt_f of an inner contact"),
-    pytest.param({"Gat_d": 0.075}, "Gat_d of the gate pad to the NMOS band", marks=pytest.mark.xfail(
-        strict=True, reason="build() places the gate contact row without Gat_d and Cnt_d")),
-    pytest.param({"Cnt_d": 0.075}, "Gat_d of the gate pad to the NMOS band", marks=pytest.mark.xfail(
-        strict=True, reason="build() places the gate contact row without Gat_d and Cnt_d")),
+    ({"Gat_d": 0.075},           "Gat_d of the gate pad to the NMOS band"),
+    ({"Cnt_d": 0.075},           "Gat_d of the gate pad to the NMOS band"),
 ]
 
 

@@ -38,7 +38,7 @@ def parse_window(text, height, r):
     if text == "-":
         return None
     if not text:
-        return (r["Cnt_c"], height - r["Cnt_c"])
+        text = f"{r['Cnt_c']:g}:{height - r['Cnt_c']:g}"
     try:
         low, high = (float(part) for part in text.split(":"))
     except ValueError:
