@@ -80,3 +80,36 @@ The plan was reviewed before any design work, and every finding changed it. The 
      - serious
      - FILL1 and FILL2 come with the central cells.
      - Signoff ``drc`` and ``abutment`` of FILL1 and FILL2 pass in CI. The routed drc is not built yet (``seven_carry:routed``).
+
+2 Changes found in real runs
+============================
+
+The cases below were found while the cells were drawn and signed off, and each changed the design away from the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 45 35
+
+   * - Item
+     - Case
+     - Change and run
+   * - TAP side strips
+     - The plan gives TAP pSD strips along its side edges in the upper half, so that a neighbour's PMOS keeps ``pSD_c``. Every row cell already carries its own pSD 0.075 um past its side edges (R6), which with the 0.105 um Activ margin meets ``pSD_c`` of 0.18 um, so the strips add nothing.
+     - TAP is drawn without the strips. Signoff ``drc`` of every cell between taps and ``abutment`` with TAP in every pair and flip pass (``signoff run signoff/seven_carry.toml``, run by ``.ci/run``).
+   * - Tap distance
+     - ``template.tap_distance`` gives up one site for the snapping of tap positions, but tapcell's pitch is a whole number of tap widths, so that site is never lost. At 19.68 um the worst point of a row is 19.385 um from a tie, and at one site more (20.16 um) it is 19.865 um, still inside ``LU_b``.
+     - The distance is kept at 19.68 um, which is conservative. ``tests/test_template.py`` checks the largest distance that the rule allows and one site past it, from the placements recorded by ``tests/cases/tap/tapcell_probe.tcl`` on OpenROAD 26Q2.
+
+3 Listed misses
+===============
+
+The test cases below fail today. Each stays in the suite as a strict expected failure, which does not fail CI, until its cause is fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Test
+     - Miss
+   * - ``test_template.py::test_drawn_gate_contact_clear_of_through_track``
+     - ``RowCell.gate_contact`` puts the Metal1 end caps of a gate contact above and below it, so the metal reaches y = 1.26 um and a wire on the through track at y = 1.47 um is 0.13 um away, under ``M1_b``. The template's budget assumes end caps to the sides. No landed cell routes another net on the through track over a gate contact.
