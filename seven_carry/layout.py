@@ -47,14 +47,15 @@ class RowCell:
         self.label(name, x, y)
 
     def device(self, kind, x, y, **params):
-        """Place a SEVEN_CARRY PCell with its activ's lower left corner at (x, y)."""
+        """Place a SEVEN_CARRY PCell with its activ's lower left corner at (x, y).
+
+        Returns the PCell's shapes at that place, so the cell can use its columns, gates and handles.
+        """
+        shapes = pcells.shapes(kind, **params)
         variant = self.layout.create_cell(kind, pcells.LIBRARY, params)
         if variant is None:
             raise RuntimeError(f"PCell {kind} is not in the {pcells.LIBRARY} library")
         self.cell.insert(db.CellInstArray(variant.cell_index(), db.Trans(um(x), um(y))))
-        shapes = {"MOS": pcells.devices.mos, "STACK": pcells.devices.stack}[kind](
-            params["polarity"], params["w"], params.get("l", 0.13), params["fingers"],
-            [part.strip() for part in params.get("contacts", "").split(",")] if params.get("contacts") else [])
         return shapes.moved(x, y)
 
     # ------------------------------------------------------------------
