@@ -244,7 +244,7 @@ def test_least_widths_are_accepted():
     (("n", 0.64, R["Gat_a1"] - 0.005, 1), r"below the kit's minimum"),
     (("n", 0.64, 0.13, 0), r"at least one gate"),
     (("x", 0.64, 0.13, 1), r"polarity must be n or p"),
-    (("n", R["Cnt_a"] + 2 * R["Cnt_c"] - 0.005, 0.13, 1), r"does not fit"),
+    (("n", R["Cnt_a"] + 2 * R["Cnt_c"] - 0.005, 0.13, 1), r"too narrow for a contact"),
     (("n", 0.64, 0.13, 1, ("0.065:0.57", "")), r"does not fit"),
     (("n", 0.64, 0.13, 1, ("0.07:0.575", "")), r"does not fit"),
     (("n", 0.64, 0.13, 1, ("0.2:0.355", "")), r"does not fit"),
