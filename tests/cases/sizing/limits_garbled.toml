@@ -1,0 +1,5 @@
+# ------------------------------------------------------------------------------
+# limits_garbled.toml   a corner table that is no TOML
+# ------------------------------------------------------------------------------
+[[corner]
+name = "tt"

@@ -1,0 +1,4 @@
+# ------------------------------------------------------------------------------
+# limits_no_corner.toml   limits without a corner
+# ------------------------------------------------------------------------------
+kind = "cells"

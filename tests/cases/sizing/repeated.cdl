@@ -1,0 +1,7 @@
+* ------------------------------------------------------------------------------
+* repeated.cdl   one device name twice
+* ------------------------------------------------------------------------------
+.SUBCKT PAIR A Y VDD VSS
+MN0 Y A VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
+MN0 Y A VDD VDD sg13_lv_pmos w=1.06u l=0.13u ng=1
+.ENDS
