@@ -5,7 +5,9 @@
 *.PININFO A:I B:I X:O XN:O VDD:B VSS:B
 
 * input inverter
-MNB  BN B  VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+* MNB is as wide as MPB because BN is the source line of MNP1 and sinks the
+* keeper current of P when A = B = 1
+MNB  BN B  VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
 MPB  BN B  VDD VDD sg13_lv_pmos w=0.64u l=0.13u ng=1
 
 * DCVSL networks, sources on the signal lines
