@@ -13,8 +13,9 @@ from seven_carry import layers
 # Device widths (um)
 # ------------------------------------------------------------------------------
 
-# The wiring below was drawn for the widths up to these limits; a wider device
-# would move its contacts into the wires.
+# The wiring below was drawn for these widths. A wider device is refused,
+# because its contacts would move into the wires; a narrower one must be
+# signed off again.
 WIDTHS = {
     "MNX":   0.64,
     "MPX":   1.06,
@@ -30,28 +31,23 @@ WIDTHS = {
     "MPXN":  1.06,
 }
 
-LIMITS = {
-    "MNX":   0.64,
-    "MPX":   1.06,
-    "MNB":   0.64,
-    "MPB":   0.64,
-    "MNN1":  0.64,
-    "MNN2":  0.64,
-    "MNP1":  0.64,
-    "MNP2":  0.64,
-    "MPP":   0.3,
-    "MPN":   0.3,
-    "MNXN":  0.64,
-    "MPXN":  1.06,
-}
 
 # ------------------------------------------------------------------------------
 # Placement
 # ------------------------------------------------------------------------------
 
-CORE_INNER = [0.89, 0.72, 0.89]       # diffusion between the DCVSL gates, widened for the wiring
-KEEPER_GAP = 0.5
-GRID = 0.085                 # column pitch of the wiring
+DRAWN = dict(WIDTHS)
+
+# The diffusion between the DCVSL gates is widened so that gate contacts and
+# jogs fit beside the rising drain wires. The shared supply columns next to a
+# narrower device are widened so that its gate keeps Gat_d from the taller
+# activ.
+CORE_INNER  = [0.89, 0.72, 0.89]
+SHARED      = 0.55
+KEEPER_GAP  = 0.5
+Y_MPB       = 1.70
+Y_KEEPER    = 2.26
+GRID        = 0.085            # column pitch of the wiring
 
 
 def on_grid(x, down=False):
@@ -61,7 +57,16 @@ def on_grid(x, down=False):
     return snap(steps * GRID - 0.15)
 
 
-def chain(c, x, polarity, y, names, nets, gates, inner, windows):
+def window(c, kind, y, height):
+    """Contact window of a column: 's' for a supply column, 'd' for a drain, '-' for none."""
+    if kind == "-":
+        return "-"
+    if kind == "s":
+        return ""
+    return f"{c.t.nmos_drain_floor - y:g}:{height - c.r['Cnt_c']:g}"
+
+
+def chain(c, x, polarity, y, names, kinds, inner):
     """One activ of single-finger devices; the shared columns between them are drawn here.
 
     Returns the gate (x1, x2) of each device and the x of each column.
@@ -74,8 +79,8 @@ def chain(c, x, polarity, y, names, nets, gates, inner, windows):
         position += t.gate_length + (inner[index] if index < len(inner) else 0)
     heights = [WIDTHS[name] for name in names]
     for index, name in enumerate(names):
-        left = windows[index] if index == 0 else "-"
-        right = windows[index + 1] if index == len(names) - 1 else "-"
+        left = window(c, kinds[0], y, heights[0]) if index == 0 else "-"
+        right = window(c, kinds[-1], y, heights[-1]) if index == len(names) - 1 else "-"
         c.device("MOS", gate_x[index] - t.sd_end, y, polarity=polarity, w=heights[index], fingers=1,
                  contacts=f"{left},{right}")
     columns.append(snap(gate_x[0] - r["Cnt_f"] - r["Cnt_a"] / 2))
@@ -86,10 +91,9 @@ def chain(c, x, polarity, y, names, nets, gates, inner, windows):
         columns.append(centre)
         height = min(heights[index], heights[index + 1])
         c.box(layers.ACTIV, x1, y, x2, y + height)
-        window = windows[index + 1]
-        if window == "-":
+        if kinds[index + 1] == "-":
             continue
-        low, high = devices.parse_window(window, height, r)
+        low, high = devices.parse_window(window(c, kinds[index + 1], y, height), height, r)
         rows = devices.contact_rows(low, high, r)
         for bottom in rows:
             c.box(layers.CONT, centre - half, y + bottom, centre + half, y + bottom + r["Cnt_a"])
@@ -103,8 +107,9 @@ def chain(c, x, polarity, y, names, nets, gates, inner, windows):
 # ------------------------------------------------------------------------------
 
 # Metal1 and poly of each net beyond the device shapes, in um, on a 0.085 um
-# grid. The contacts of the DCVSL gates and of the keepers sit where the
-# crossing of the nets leaves room for them; see the datasheet notes.
+# grid. Most gate contacts sit in the gate contact row; those of the DCVSL
+# gates and of the keepers sit higher where the crossing of P and PN and of
+# the inputs leaves no room in that row.
 METAL1 = {
     "A": [
         (3.735, 0.625,  3.82,  0.66),
@@ -257,47 +262,43 @@ def draw():
     t, r = c.t, c.r
     c.frame()
     for name, width in WIDTHS.items():
-        if not 0 < width <= LIMITS[name]:
-            raise ValueError(f"{name} width {width} um is outside the drawn range (0, {LIMITS[name]}]")
+        if not 0 < width <= DRAWN[name]:
+            raise ValueError(f"{name} width {width} um is outside the drawn range (0, {DRAWN[name]}]")
+    half = r["Cnt_a"] / 2
 
-    # NMOS: X inverter and B inverter, DCVSL networks, XN inverter
+    # NMOS: X and B inverters, DCVSL networks, XN inverter
     y = t.nmos_bottom
-    floor = f"{t.nmos_drain_floor - y:g}:{{}}"
-    drain = lambda name: floor.format(f"{WIDTHS[name] - r['Cnt_c']:g}")
-    full = lambda name: ""
-    left_gates, left_cols = chain(c, t.activ_margin, "n", y, ["MNX", "MNB"], ["X", "VSS", "BN"], ["PN", "B"],
-                                  [0.55], [drain("MNX"), "", drain("MNB")])
-    x = on_grid(left_cols[-1] + 0.15 + r["Act_b"])
-    core_gates, core_cols = chain(c, x, "n", y, ["MNN1", "MNN2", "MNP2", "MNP1"], ["B", "PN", "A", "P", "BN"],
-                                  ["A", "B", "BN", "A"], CORE_INNER,
-                                  [drain("MNN1"), drain("MNN1"), drain("MNN2"), drain("MNP2"), drain("MNP1")])
+    left_gates, left_cols = chain(c, t.activ_margin, "n", y, ["MNX", "MNB"], "dsd", [SHARED])
+    x = on_grid(left_cols[-1] + r["Cnt_c"] + half + r["Act_b"])
+    chain(c, x, "n", y, ["MNN1", "MNN2", "MNP2", "MNP1"], "ddddd", CORE_INNER)
     x = on_grid(c.width - t.activ_margin - 2 * t.sd_end - t.gate_length, down=True)
-    xn_gates, xn_cols = chain(c, x, "n", y, ["MNXN"], ["VSS", "XN"], ["P"], [], ["", drain("MNXN")])
+    xn_gates, xn_cols = chain(c, x, "n", y, ["MNXN"], "sd", [])
     for column in (left_cols[1], xn_cols[0]):
-        c.box(layers.METAL1, column - r["Cnt_a"] / 2, 0, column + r["Cnt_a"] / 2, y + 0.34)
+        c.box(layers.METAL1, column - half, 0, column + half, y + 0.34)
 
     # PMOS: inverters, B inverter and the keepers
-    top = lambda name, y0: f"{r['Cnt_c']:g}:{min(WIDTHS[name] - r['Cnt_c'], t.pmos_drain_ceiling - y0):g}"
-    y_mpb = 1.70
-    y_keep = snap(t.pmos_drain_ceiling + r["Cnt_c"] - WIDTHS["MPP"]) if False else 2.26
+    def window_p(name, bottom):
+        return f"{r['Cnt_c']:g}:{min(WIDTHS[name] - r['Cnt_c'], t.pmos_drain_ceiling - bottom):g}"
+
+    both = window_p("MPX", t.pmos_bottom)
     mpx = c.device("MOS", t.activ_margin, t.pmos_bottom, polarity="p", w=WIDTHS["MPX"], fingers=1,
-                   contacts=f"{top('MPX', t.pmos_bottom)},{top('MPX', t.pmos_bottom)}")
-    mpb = c.device("MOS", left_gates[1][0] - t.sd_end, y_mpb, polarity="p", w=WIDTHS["MPB"], fingers=1,
-                   contacts=f"-,{top('MPB', y_mpb)}")
+                   contacts=f"{both},{both}")
+    c.device("MOS", left_gates[1][0] - t.sd_end, Y_MPB, polarity="p", w=WIDTHS["MPB"], fingers=1,
+             contacts=f"-,{window_p('MPB', Y_MPB)}")
+    both = window_p("MPXN", t.pmos_bottom)
     mpxn = c.device("MOS", xn_gates[0][0] - t.sd_end, t.pmos_bottom, polarity="p", w=WIDTHS["MPXN"], fingers=1,
-                    contacts=f"{top('MPXN', t.pmos_bottom)},{top('MPXN', t.pmos_bottom)}")
-    mpn_x = snap(xn_gates[0][0] - t.sd_end - 0.68)
-    mpn = c.device("MOS", mpn_x, y_keep, polarity="p", w=WIDTHS["MPN"], fingers=1,
-                   contacts=f"{top('MPN', y_keep)},-")
+                    contacts=f"{both},{both}")
+    mpn_x = snap(xn_gates[0][0] - t.sd_end - t.gate_length - SHARED)
+    mpn = c.device("MOS", mpn_x, Y_KEEPER, polarity="p", w=WIDTHS["MPN"], fingers=1,
+                   contacts=f"{window_p('MPN', Y_KEEPER)},-")
     mpp_x = on_grid(mpn_x - r["Act_b"] - 2 * t.sd_end - t.gate_length - KEEPER_GAP)
-    mpp = c.device("MOS", mpp_x, y_keep, polarity="p", w=WIDTHS["MPP"], fingers=1,
-                   contacts=f"{top('MPP', y_keep)},{top('MPP', y_keep)}")
-    half = r["Cnt_a"] / 2
-    for column, bottom in ((mpx.columns[1], t.pmos_bottom), (mpxn.columns[0], t.pmos_bottom), (mpp.columns[1], y_keep)):
+    both = window_p("MPP", Y_KEEPER)
+    mpp = c.device("MOS", mpp_x, Y_KEEPER, polarity="p", w=WIDTHS["MPP"], fingers=1, contacts=f"{both},{both}")
+    for column, bottom in ((mpx.columns[1], t.pmos_bottom), (mpxn.columns[0], t.pmos_bottom), (mpp.columns[1], Y_KEEPER)):
         c.box(layers.METAL1, column - half, bottom + 0.1, column + half, t.row_height)
 
-    # shared gate lines and the straps over the rows
-    for gate, upper in ((left_gates[0], t.pmos_bottom), (left_gates[1], y_mpb), (xn_gates[0], t.pmos_bottom)):
+    # shared gate lines, and the straps over the PMOS that join each inverter to its keeper
+    for gate, upper in ((left_gates[0], t.pmos_bottom), (left_gates[1], Y_MPB), (xn_gates[0], t.pmos_bottom)):
         c.box(layers.GATPOLY, gate[0], t.nmos_bottom, gate[1], upper)
     c.box(layers.GATPOLY, mpx.gates[0][0], 2.70, mpp.gates[0][1], 2.83)
     c.box(layers.GATPOLY, mpn.gates[0][0], 2.70, mpxn.gates[0][1], 2.83)
@@ -312,7 +313,7 @@ def draw():
     for x0, y0 in CONTACTS:
         c.box(layers.CONT, x0 - half, y0 - half, x0 + half, y0 + half)
 
-    # pins and probe labels
+    # pins, and labels of the inner nets for the probes
     c.pin("A", 3.975, 1.745, 4.185, 2.035, at=(4.08, 1.89))
     c.pin("B", 2.055, 0.905, 2.265, 1.195, at=(2.16, 1.05))
     c.pin("X", 0.135, 0.485, 0.345, 0.775, at=(0.24, 0.63))
@@ -320,7 +321,6 @@ def draw():
     c.label("P", 4.59, 0.512)
     c.label("PN", 2.72, 0.512)
     c.label("BN", 5.355, 0.512)
-
     return c
 
 
