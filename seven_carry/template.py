@@ -35,7 +35,7 @@ CELL_SITES = {
     "TAP": 2,
     "FILL1": 1,
     "FILL2": 2,
-    "XOR2_DCVSL_1": 18,
+    "XOR2_DCVSL_1": 17,
 }
 
 
