@@ -107,9 +107,10 @@ def chain(c, x, polarity, y, names, kinds, inner):
 # ------------------------------------------------------------------------------
 
 # Metal1 and poly of each net beyond the device shapes, in um, on a 0.085 um
-# grid. Most gate contacts sit in the gate contact row; those of the DCVSL
-# gates and of the keepers sit higher where the crossing of P and PN and of
-# the inputs leaves no room in that row.
+# grid. The contacts at y = 1.13 sit in the gate contact row. The others sit
+# higher in the gap and over the DCVSL devices, because the drain wires that
+# rise between the DCVSL gates and the crossing of P and PN at the keepers
+# leave no room for them in that row.
 METAL1 = {
     "A": [
         (3.565, 0.625,  3.65,  0.66),
