@@ -19,7 +19,7 @@ from seven_carry import layers
 WIDTHS = {
     "MNX":   0.64,
     "MPX":   1.06,
-    "MNB":   0.42,
+    "MNB":   0.64,
     "MPB":   0.64,
     "MNN1":  0.64,
     "MNN2":  0.64,
