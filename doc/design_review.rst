@@ -29,7 +29,7 @@ The plan was reviewed before any design work, and every finding changed it. The 
      - Without the cross-coupled PMOS, P and PN of XOR2_DCVSL_1 sat 32% to 41% below VDD while the buffered X and XN stayed within 1% of the rails, so a swing row on X and XN alone passed the fault.
      - serious
      - The swing row also judges P and PN at 5% of a rail, and both nets are labelled in the top cell.
-     - Not built yet: ``unbuilt:bench_swing`` and ``unbuilt:fault_xor2_no_keeper``.
+     - The ``swing`` bench (``benches/swing.sp``) judges X, XN, P and PN of XOR2_DCVSL_1 at tt, ss and ff and with 30 mismatch samples at tt. The ``[[fault]]`` entries ``xor2_no_keeper_p`` and ``xor2_no_keeper_pn`` (``tests/faults/xor2_no_keeper.patch``) are caught: in ``signoff run signoff/seven_carry.toml`` P sat 29.2% to 32.7% and PN 3.9% to 15.8% below VDD over the three corners. PN alone at tt (3.9%) would pass its 5% row, so the fault is caught at ss and ff.
    * - R3
      - The routed block of the central wave could not use every row cell.
      - serious
@@ -99,6 +99,13 @@ The cases below were found while the cells were drawn and signed off, and each c
    * - Tap distance
      - ``template.tap_distance`` gives up one site for the snapping of tap positions, but tapcell's pitch is a whole number of tap widths, so that site is never lost. At 19.68 um the worst point of a row is 19.385 um from a tie, and at one site more (20.16 um) it is 19.865 um, still inside ``LU_b``.
      - The distance is kept at 19.68 um, which is conservative. ``tests/test_template.py`` checks the largest distance that the rule allows and one site past it, from the placements recorded by ``tests/cases/tap/tapcell_probe.tcl`` on OpenROAD 26Q2.
+
+   * - Gate contacts of XOR2_DCVSL_1
+     - The template puts gate contacts low in the gap. In the DCVSL network of XOR2_DCVSL_1 every gate has a drain wire rising on both sides 0.255 um away, and the B inverter and the crossing of P and PN need crossings that the gap row cannot hold. A grid search outside the repository found no placement with every contact in the gap row under 14 sites.
+     - Three of the eight gate contacts sit in the gap row. The five others sit higher in the gap or in the free PMOS band over the NMOS-only network, and the cell takes 17 sites (23.99 um2 in ``signoff run signoff/seven_carry.toml``). Signoff ``drc``, ``lvs`` and ``abutment`` pass.
+   * - Keeper fault at tt
+     - Without the cross-coupled load, PN of the extracted XOR2_DCVSL_1 reaches within 3.9% of VDD at tt, inside its 5% row, because the NMOS that passes the high level drives it close to the rail at that corner.
+     - The fault is held to both the P and the PN row at every corner, so it is caught at ss and ff on PN and at all three corners on P.
 
 3 Listed misses
 ===============

@@ -17,7 +17,7 @@ from seven_carry.verilog import VerilogError, model
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "verilog"
-CELLS = ["INV_1", "TAP", "TIEHILO", "FILL1", "FILL2"]
+CELLS = ["INV_1", "TAP", "TIEHILO", "FILL1", "FILL2", "XOR2_DCVSL_1"]
 
 # ------------------------------------------------------------------------------
 # Expected ports and equations
@@ -30,6 +30,7 @@ PORTS = {
     "TAP":     [],
     "FILL1":   [],
     "FILL2":   [],
+    "XOR2_DCVSL_1": ["A", "B", "X", "XN"],
 }
 
 EQUATIONS = {
@@ -172,7 +173,7 @@ def test_ports_follow_cdl_order():
 # Simulation
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("cell", ["INV_1", "TIEHILO"])
+@pytest.mark.parametrize("cell", ["INV_1", "TIEHILO", "XOR2_DCVSL_1"])
 def test_committed_model_matches_equation(cell, tmp_path):
     inputs, equation = EQUATIONS[cell]
     text = bench(cell, PORTS[cell], inputs, equation)
