@@ -16,11 +16,17 @@ ifeq ($(wildcard $(KIT)/libs.tech),)
 $(error PDK_ROOT ($(PDK_ROOT)) holds no ihp-sg13g2)
 endif
 
+CORNERS  := tt_1p20V_25C ss_1p08V_125C ff_1p32V_m40C
+
 GDS      := $(CELLS:%=build/gds/%.gds)
 LEF      := $(CELLS:%=build/lef/%.lef) build/lef/seven_carry_site.lef
 VERILOG  := $(CELLS:%=build/verilog/%.v)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LIB      := $(CORNERS:%=build/lib/seven_carry_%.lib)
+CHARACTERISER := seven_carry/characterise.py seven_carry/liberty.py seven_carry/measure.py \
+                 seven_carry/logic.py seven_carry/functions.py seven_carry/spiceinit.py
 
-.PHONY: all gds lef verilog spiceinit views check test signoff clean
+.PHONY: all gds lef verilog spiceinit extract lib views check test signoff clean
 .SECONDEXPANSION:
 
 all: gds lef verilog spiceinit
@@ -29,6 +35,8 @@ gds: $(GDS)
 lef: $(LEF)
 verilog: $(VERILOG)
 spiceinit: build/spice/.spiceinit
+extract: $(EXTRACTED)
+lib: $(LIB)
 
 # ------------------------------------------------------------------------------
 # Views
@@ -49,6 +57,17 @@ build/verilog/%.v: cells/$$*/$$*.cdl seven_carry/verilog.py seven_carry/function
 build/spice/.spiceinit: seven_carry/spiceinit.py
 	$(PYTHON) -m seven_carry.spiceinit -o $@
 
+# ------------------------------------------------------------------------------
+# Extraction and characterisation
+# ------------------------------------------------------------------------------
+
+# One signoff extract for all cells, since it empties its log folder first
+$(EXTRACTED) &: $(GDS) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl)
+	signoff extract signoff/seven_carry.toml $(CELLS) -j $(JOBS) --out build/signoff/extract
+
+$(LIB) &: $(EXTRACTED) $(LEF) $(CHARACTERISER) signoff/seven_carry.limits.toml
+	$(PYTHON) -m seven_carry.characterise --cells $(CELLS) --jobs $(JOBS)
+
 # Copies the built LEF and Verilog over the committed ones; run after a change
 # that moves them, since the rebuilt check compares the two
 views: lef verilog
@@ -68,4 +87,4 @@ signoff: all
 	signoff run signoff/seven_carry.toml
 
 clean:
-	rm -rf build/gds build/lef build/verilog build/spice build/signoff
+	rm -rf build/gds build/lef build/verilog build/spice build/signoff build/extracted build/characterise build/lib

@@ -91,12 +91,7 @@ def write(output, pdk_root=None):
 # Batch run
 # ------------------------------------------------------------------------------
 
-def run(deck, folder, pdk_root=None, timeout=600):
-    """Run deck with ngspice -b in folder and return its output.
-
-    The folder is created when missing and receives the .spiceinit and
-    ngspice.log. Paths inside the deck are taken relative to the deck.
-    """
+def _prepare(deck, folder, pdk_root):
     deck = Path(deck).resolve()
     if not deck.is_file():
         raise SpiceError(f"deck {deck} is missing")
@@ -108,20 +103,48 @@ def run(deck, folder, pdk_root=None, timeout=600):
 
     # ngspice reads SPICE_USERINIT_DIR before the current folder, so it is pinned here
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    return deck, folder, environment
+
+
+def _check(deck, folder, output, returncode):
+    (folder / "ngspice.log").write_text(output)
+    errors = [line.strip() for line in output.splitlines() if ERROR_LINES.search(line)]
+    if returncode != 0 or errors:
+        detail = "; ".join(errors[:5]) or output.strip()[-500:]
+        raise SpiceError(f"ngspice on {deck.name} exited with {returncode}: {detail}")
+
+
+def run(deck, folder, pdk_root=None, timeout=600):
+    """Run deck with ngspice -b in folder and return its output.
+
+    The folder is created when missing and receives the .spiceinit and
+    ngspice.log. Paths inside the deck are taken relative to the deck.
+    """
+    deck, folder, environment = _prepare(deck, folder, pdk_root)
     try:
         result = subprocess.run([NGSPICE, "-b", str(deck)], cwd=folder, env=environment,
                                 stdin=subprocess.DEVNULL, capture_output=True, text=True,
                                 timeout=timeout)
     except subprocess.TimeoutExpired:
         raise SpiceError(f"ngspice on {deck.name} did not finish within {timeout} s") from None
-    output = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(output)
-
-    errors = [line.strip() for line in output.splitlines() if ERROR_LINES.search(line)]
-    if result.returncode != 0 or errors:
-        detail = "; ".join(errors[:5]) or output.strip()[-500:]
-        raise SpiceError(f"ngspice on {deck.name} exited with {result.returncode}: {detail}")
+    _check(deck, folder, result.stdout + result.stderr, result.returncode)
     return result.stdout
+
+
+def run_timed(deck, folder, pdk_root=None):
+    """As run, with no time limit, returning (output, CPU seconds of the ngspice process)."""
+    deck, folder, environment = _prepare(deck, folder, pdk_root)
+    output = folder / "ngspice.out"
+    with open(output, "w") as stream:
+        process = subprocess.Popen([NGSPICE, "-b", str(deck)], cwd=folder, env=environment,
+                                   stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT)
+        # wait4 reaps the process itself, so its own CPU time is known even while others run
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    text = output.read_text(errors="replace")
+    output.unlink()
+    _check(deck, folder, text, process.returncode)
+    return text, usage.ru_utime + usage.ru_stime
 
 
 def main(argv=None):

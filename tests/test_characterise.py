@@ -1,0 +1,464 @@
+# ------------------------------------------------------------------------------
+# test_characterise.py   characteriser measurements and Liberty output
+# ------------------------------------------------------------------------------
+
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+from liberty.parser import parse_liberty
+
+from seven_carry import characterise, liberty, logic, measure, spiceinit
+from seven_carry.characterise import CharacteriseError, Corner, Edge, Point
+from seven_carry.measure import MeasureError, Unsettled
+
+from conftest import CASES, REPO
+
+CHARACTERISE = CASES / "characterise"
+TT = Corner("tt", "tt", 1.2, 25)
+
+
+def clean(value):
+    return str(value).strip('"')
+
+
+def write_wrdata(path, names, rows):
+    lines = [" ".join(["time", *names])] + [" ".join(f"{value:.8e}" for value in row) for row in rows]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+# ------------------------------------------------------------------------------
+# Edges and crossings
+# ------------------------------------------------------------------------------
+
+def test_crossing_between_samples():
+    time, volts = [0.0, 1.0, 2.0, 3.0], [0.0, 0.2, 0.8, 1.2]
+    assert measure.crossings(time, volts, 0.6, True) == [pytest.approx(1 + 0.4 / 0.6)]
+    assert measure.crossings(time, volts, 0.6, False) == []
+    assert measure.crossings(time, volts[::-1], 0.6, False) == [pytest.approx(1 + 0.2 / 0.6)]
+
+
+def test_edge_of_a_sampled_ramp():
+    time = np.array([0, 10, 20, 30, 40, 200]) * 1e-12
+    volts = np.array([1.2, 1.2, 0.9, 0.3, 0.0, 0.0])
+    middle, slew, last = measure.edge(time, volts, 0.0, 1.2, False)
+    assert middle == pytest.approx(25e-12)
+    # 80% (0.96 V) falls at 18 ps, 20% (0.24 V) at 31 ps
+    assert slew == pytest.approx(13e-12)
+    assert last == pytest.approx(31e-12)
+
+
+def test_crossing_just_past_the_window_fails():
+    time = np.array([0.0, 10e-12, 20e-12, 30e-12])
+    volts = np.array([1.2, 1.0, 0.8, 0.601])
+    with pytest.raises(MeasureError, match=r"does not fall through 0\.6 V within the window"):
+        measure.last_crossing(time, volts, 0.6, False)
+    with pytest.raises(Unsettled, match=r"ends at 0\.601 V"):
+        measure.edge(time, volts, 0.0, 1.2, False)
+
+
+def test_edge_that_stops_short_of_its_rail_fails():
+    time = np.linspace(0, 100e-12, 11)
+    volts = np.concatenate([np.linspace(1.2, 0.0, 6), np.full(5, 0.013)])
+    with pytest.raises(Unsettled, match=r"not within 1% of 0 V"):
+        measure.edge(time, volts, 0.0, 1.2, False)
+
+
+def test_tail_charge_late_in_the_window_fails():
+    time = np.linspace(0, 1e-9, 101)
+    amperes = 1e-4 * np.exp(-time / 0.3e-9)
+    with pytest.raises(Unsettled, match=r"still carries"):
+        measure.check_tail(time, amperes, 0.1e-9)
+    measure.check_tail(time, 1e-4 * np.exp(-time / 0.02e-9), 0.1e-9)
+
+
+def test_window_that_ends_before_the_edges_fails():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(Unsettled, match=r"before the edges are over"):
+        measure.check_tail(time, np.zeros(11), 1e-9)
+
+
+def test_charge_less_standing_current():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    amperes = np.array([1.0, 3.0, 1.0, 1.0])
+    assert measure.charge(time, amperes) == pytest.approx(2.0)
+
+
+# ------------------------------------------------------------------------------
+# ngspice output
+# ------------------------------------------------------------------------------
+
+NAMES = ["v(a)", "v(y)", "i(vvdd)", "i(va)"]
+
+
+def test_wrdata_reads(tmp_path):
+    path = tmp_path / "t0.txt"
+    write_wrdata(path, NAMES, [[0, 0, 1.2, -1e-12, 0], [1e-10, 1.2, 0, -2e-12, 1e-6]])
+    waves = measure.read_wrdata(path, NAMES, 1e-10)
+    assert waves["v(y)"].tolist() == [1.2, 0.0]
+    assert waves.time.tolist() == [0.0, 1e-10]
+
+
+@pytest.mark.parametrize("line", [
+    "1.0e-10 1.2 0.0 -2e-12",
+    "1.0e-10 1.2 0.0 -2e-12 1e-6 7",
+    "1.0e-10 1.2 0.0 -2e-12e 1e-6",
+    "1.0e-10 1.2 nan -2e-12 1e-6",
+    "1.0e-10 1.2 0.0 -2e-12Warning: 1e-6",
+])
+def test_garbled_wrdata_line_fails(tmp_path, line):
+    path = tmp_path / "t0.txt"
+    path.write_text(" ".join(["time", *NAMES]) + "\n0 0 1.2 -1e-12 0\n" + line + "\n")
+    with pytest.raises(MeasureError, match=r"t0\.txt:3: cannot read|not finite"):
+        measure.read_wrdata(path, NAMES)
+
+
+def test_wrdata_with_other_vectors_fails(tmp_path):
+    path = tmp_path / "t0.txt"
+    write_wrdata(path, ["v(a)", "v(z)", "i(vvdd)", "i(va)"], [[0, 0, 0, 0, 0], [1, 0, 0, 0, 0]])
+    with pytest.raises(MeasureError, match=r"header"):
+        measure.read_wrdata(path, NAMES)
+
+
+def test_wrdata_cut_short_fails(tmp_path):
+    path = tmp_path / "t0.txt"
+    write_wrdata(path, NAMES, [[0, 0, 0, 0, 0], [1e-10, 0, 0, 0, 0]])
+    with pytest.raises(MeasureError, match=r"before 2e-10 s"):
+        measure.read_wrdata(path, NAMES, 2e-10)
+
+
+def test_missing_wrdata_fails(tmp_path):
+    with pytest.raises(MeasureError, match=r"missing"):
+        measure.read_wrdata(tmp_path / "t9.txt", NAMES)
+
+
+def test_prints_are_read():
+    assert characterise.read_prints("leak0 = 3.3e-11\nout0x0 = 1.19999\nother = x\n") == {"leak0": 3.3e-11, "out0x0": 1.19999}
+
+
+@pytest.mark.parametrize("text", ["leak0 = 3.3e-11x\n", "leak0 = \n", "leak0 = 1\nleak0 = 2\n"])
+def test_garbled_print_fails(text):
+    with pytest.raises(CharacteriseError):
+        characterise.read_prints(text)
+
+
+# ------------------------------------------------------------------------------
+# Side states and shared energy
+# ------------------------------------------------------------------------------
+
+def test_slowest_in_both_orders():
+    first = np.array([[10.0, 40.0], [30.0, 5.0]])
+    second = np.array([[20.0, 30.0], [30.0, 6.0]])
+    wanted = [[20.0, 40.0], [30.0, 6.0]]
+    assert measure.slowest([first, second]).tolist() == wanted
+    assert measure.slowest([second, first]).tolist() == wanted
+
+
+def test_slowest_refuses_a_hole_or_another_shape():
+    with pytest.raises(MeasureError):
+        measure.slowest([np.ones((2, 2)), np.array([[1.0, np.nan], [1.0, 1.0]])])
+    with pytest.raises(MeasureError):
+        measure.slowest([np.ones((2, 2)), np.ones((2, 3))])
+    with pytest.raises(MeasureError):
+        measure.slowest([])
+
+
+def test_share_adds_up_to_the_edge_once():
+    energy = measure.internal_energy(25e-15, [2e-15], 1.2)
+    entries = measure.share(energy, ["X", "XN"])
+    assert sum(entries.values()) == pytest.approx(25e-15 - 2e-15 * 1.44)
+    assert entries["X"] == entries["XN"]
+    assert measure.share(energy, ["S"]) == {"S": energy}
+    with pytest.raises(MeasureError):
+        measure.share(energy, [])
+
+
+class Synthetic:
+    """A Simulation stand-in with a 2 by 2 grid, for building tables from made-up figures."""
+
+    def __init__(self):
+        self.slews, self.loads, self.corner = (10e-12, 1e-9), (1e-15, 100e-15), TT
+
+
+def synthetic_cell(name, inputs, outputs):
+    trees = {pin: logic.parse(text) for pin, text in outputs.items()}
+    return characterise.Cell(name, [*inputs, *outputs, "VDD", "VSS"], inputs, trees, Path("none"), 1.0, 1)
+
+
+def synthetic_results(cell, figures):
+    """figures(edge, slew, load) gives (delay, slew, energy) for every switching output."""
+    results = {}
+    for edge in characterise.edges(cell):
+        moved = characterise.switching(cell, edge)
+        for slew in range(2):
+            for load in range(2):
+                delay, output_slew, energy = figures(edge, slew, load)
+                results[Point(edge, slew, load)] = {"delay": dict.fromkeys(moved, delay),
+                                                    "slew": dict.fromkeys(moved, output_slew),
+                                                    "energy": energy, "charge": 1e-15}
+    return results
+
+
+@pytest.mark.parametrize("slow", [{(1, 0): (50e-12, 90e-12), (0, 1): (70e-12, 80e-12)},
+                                  {(1, 0): (70e-12, 80e-12), (0, 1): (50e-12, 90e-12)}])
+def test_when_less_table_holds_the_slowest_side_state(slow):
+    cell = synthetic_cell("FA", ["A", "B", "CI"], {"S": "A ^ B ^ CI", "CO": "(A & B) | (CI & (A ^ B))"})
+
+    def figures(edge, slew, load):
+        side = dict(edge.side)
+        delay = slow.get((side.get("B"), side.get("CI")), (1e-12, 1e-12))[load]
+        return delay + slew * 1e-12, 10e-12, 5e-15
+
+    results = synthetic_results(cell, figures)
+    pin = characterise.output_pin(cell, Synthetic(), results, "CO")
+    carry = [timing for timing in pin.timing if timing.related == "A"]
+    assert len(carry) == 1 and carry[0].when == {} and carry[0].sense == "positive_unate"
+    for table in (carry[0].cell_rise, carry[0].cell_fall):
+        np.testing.assert_allclose(table.values, [[70e-12, 90e-12], [71e-12, 91e-12]])
+
+    total = characterise.output_pin(cell, Synthetic(), results, "S")
+    states = [timing for timing in total.timing if timing.related == "A"]
+    assert sorted(logic.condition(timing.when) for timing in states) == ["!B&!CI", "!B&CI", "B&!CI", "B&CI"]
+    assert {timing.sense for timing in states} == {"positive_unate", "negative_unate"}
+
+
+def test_energy_of_a_two_output_edge_is_shared():
+    cell = synthetic_cell("XOR", ["A", "B"], {"X": "A ^ B", "XN": "~(A ^ B)"})
+    energy = {True: 30e-15, False: 12e-15}
+
+    def figures(edge, slew, load):
+        return 50e-12, 20e-12, energy[edge.rising] + load * 1e-15
+
+    results = synthetic_results(cell, figures)
+    pins = {pin: characterise.output_pin(cell, Synthetic(), results, pin) for pin in cell.outputs}
+    for side in ({"B": 0}, {"B": 1}):
+        x = next(power for power in pins["X"].power if power.related == "A" and power.when == side)
+        xn = next(power for power in pins["XN"].power if power.related == "A" and power.when == side)
+        loads = np.array(Synthetic().loads)
+        for rising in (True, False):
+            # The rising output of the edge carries its load's CV^2, the falling one none
+            supply = energy[rising] + np.arange(2) * 1e-15
+            internal = supply - loads * 1.2 ** 2
+            x_table = x.rise if (side["B"] == 0) == rising else x.fall
+            xn_table = xn.fall if (side["B"] == 0) == rising else xn.rise
+            assert (x_table.values + xn_table.values)[0].tolist() == pytest.approx(internal.tolist())
+
+
+def test_adder_energy_is_split_by_when():
+    cell = synthetic_cell("FA", ["A", "B", "CI"], {"S": "A ^ B ^ CI", "CO": "(A & B) | (CI & (A ^ B))"})
+    results = synthetic_results(cell, lambda edge, slew, load: (50e-12, 20e-12, 40e-15))
+    sums = characterise.output_pin(cell, Synthetic(), results, "S")
+    carry = characterise.output_pin(cell, Synthetic(), results, "CO")
+    alone = next(power for power in sums.power if power.related == "A" and power.when == {"B": 0, "CI": 0})
+    shared = next(power for power in sums.power if power.related == "A" and power.when == {"B": 1, "CI": 0})
+    assert [power.when for power in carry.power if power.related == "A"] == [{"B": 0, "CI": 1}, {"B": 1, "CI": 0}]
+    both = next(power for power in carry.power if power.related == "A" and power.when == {"B": 1, "CI": 0})
+    light = 1e-15 * 1.2 ** 2
+    # A rising with B=0 CI=0 lifts S alone, which takes all of the edge
+    assert alone.rise.values[0, 0] == pytest.approx(40e-15 - light)
+    # A rising with B=1 CI=0 drops S and lifts CO, which share it
+    assert shared.fall.values[0, 0] + both.rise.values[0, 0] == pytest.approx(40e-15 - light)
+    assert shared.fall.values[0, 0] == pytest.approx(both.rise.values[0, 0])
+
+
+def test_input_that_moves_no_output_is_refused():
+    cell = synthetic_cell("AND", ["A", "B"], {"Y": "A & B"})
+    with pytest.raises(CharacteriseError, match=r"A moves no output when !B"):
+        characterise.edges(cell)
+
+
+# ------------------------------------------------------------------------------
+# Windows and rounds
+# ------------------------------------------------------------------------------
+
+class NeverSettles:
+    """Writes an output that stops at 70% of its swing, whatever the window."""
+
+    def __init__(self, names):
+        self.names, self.calls = names, 0
+
+    def __call__(self, text, folder, budget, transients=0):
+        self.calls += 1
+        folder.mkdir(parents=True, exist_ok=True)
+        for number, end in enumerate(re.findall(r"^tran \S+ (\S+)", text, re.M)):
+            end = float(end)
+            write_wrdata(folder / f"t{number}.txt", self.names,
+                         [[0, 0, 1.2, 0, 0], [end / 2, 1.2, 0.84, -1e-6, 0], [end, 1.2, 0.84, 0, 0]])
+        budget.transients += transients
+        return ""
+
+
+def test_window_doubling_is_bounded(tmp_path):
+    cell = synthetic_cell("INV", ["A"], {"Y": "~A"})
+    runner = NeverSettles(["v(a)", "v(y)", "i(vvdd)", "i(va)"])
+    simulation = characterise.Simulation(cell, TT, runner, tmp_path, Path("/nokit"))
+    point = Point(Edge("A", True, ()), 0, 0)
+    with pytest.raises(CharacteriseError, match=rf"outlasted {characterise.ROUNDS} doublings"):
+        simulation.run("probe", {point: 1e-10})
+    assert runner.calls == characterise.ROUNDS + 1
+    assert simulation.budget.transients == characterise.ROUNDS + 1
+
+
+def test_window_follows_the_expected_delay():
+    short = characterise.window(10e-12, 20e-12, 15e-12)
+    long = characterise.window(10e-12, 400e-12, 300e-12)
+    assert short < 150e-12 < 1e-9 < long
+    assert characterise.stretch(10e-12, short) - characterise.middle(10e-12) == pytest.approx(
+        2 * (short - characterise.middle(10e-12)))
+
+
+# ------------------------------------------------------------------------------
+# Cells, corners and the command line
+# ------------------------------------------------------------------------------
+
+def project(tmp_path, cells):
+    """A project root with the locked limits and the named test netlists and LEF stand-ins."""
+    (tmp_path / "signoff").mkdir()
+    shutil.copy(REPO / characterise.LIMITS, tmp_path / characterise.LIMITS)
+    for folder in ("build/extracted", "build/lef"):
+        (tmp_path / folder).mkdir(parents=True)
+    for cell in cells:
+        shutil.copy(CHARACTERISE / f"{cell}.spice", tmp_path / characterise.NETLIST.format(cell=cell))
+        shutil.copy(CHARACTERISE / f"{cell}.lef", tmp_path / characterise.LEF.format(cell=cell))
+    return tmp_path
+
+
+def test_corners_of_the_limits_file():
+    found = characterise.corners(REPO / characterise.LIMITS)
+    assert [corner.label for corner in found] == ["tt_1p20V_25C", "ss_1p08V_125C", "ff_1p32V_m40C"]
+    assert [corner.process for corner in found] == ["tt", "ss", "ff"]
+
+
+def test_corner_without_vdd_fails(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\ntemp = 25\n')
+    with pytest.raises(CharacteriseError, match=r"lacks vdd"):
+        characterise.corners(path)
+
+
+def test_missing_netlist_fails(tmp_path):
+    root = project(tmp_path, [])
+    with pytest.raises(CharacteriseError, match=r"XOR2_DCVSL_1\.spice is missing; run make extract"):
+        characterise.read_cell("XOR2_DCVSL_1", root)
+    result = subprocess.run([sys.executable, "-m", "seven_carry.characterise", "--root", str(root),
+                             "--cells", "XOR2_DCVSL_1", "--corners", "tt"],
+                            cwd=REPO, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "characterise:" in result.stderr and "is missing" in result.stderr
+    assert not (root / "build" / "lib").exists()
+
+
+def test_netlist_with_other_ports_fails(tmp_path):
+    root = project(tmp_path, ["XOR2_DCVSL_1"])
+    path = root / characterise.NETLIST.format(cell="XOR2_DCVSL_1")
+    path.write_text(path.read_text().replace("A B X XN VDD VSS", "A B X VDD VSS"))
+    with pytest.raises(CharacteriseError, match=r"are not the function table's"):
+        characterise.read_cell("XOR2_DCVSL_1", root)
+
+
+def test_missing_lef_fails(tmp_path):
+    root = project(tmp_path, ["XOR2_DCVSL_1"])
+    (root / characterise.LEF.format(cell="XOR2_DCVSL_1")).unlink()
+    with pytest.raises(CharacteriseError, match=r"XOR2_DCVSL_1\.lef is missing"):
+        characterise.read_cell("XOR2_DCVSL_1", root)
+
+
+def test_functions_in_liberty_form():
+    assert logic.liberty(logic.parse("(A & B) | (CI & (A ^ B))")) == "(A&B)|(CI&(A^B))"
+    assert logic.liberty(logic.parse("~A & B ^ C")) == "(!A&B)^C"
+    assert logic.liberty(logic.parse("~(A ^ B)")) == "!(A^B)"
+    with pytest.raises(logic.LogicError):
+        logic.parse("A & (B")
+
+
+# ------------------------------------------------------------------------------
+# Whole runs on netlists made from the schematics
+# ------------------------------------------------------------------------------
+
+def second_energy(root, cell, pin, rising, side, load):
+    """Supply energy of one edge less leakage, from a plain deck of its own, at 10 ps and one load on every output."""
+    kit = characterise.kit_dir().resolve()
+    ports = characterise.subckt_ports(root / characterise.NETLIST.format(cell=cell), cell)
+    levels = dict(side) | {pin: int(not rising)}
+    lines = [f"* second simulation of one edge of {cell}",
+             f".lib {kit / characterise.MODELS} mos_tt",
+             f'.include "{root / characterise.NETLIST.format(cell=cell)}"',
+             ".temp 25", ".option klu method=gear reltol=1e-4",
+             f"xdut {' '.join(port.lower() for port in ports)} {cell}", "vvdd vdd 0 1.2", "vvss vss 0 0"]
+    for port in ports:
+        if port == pin:
+            start, stop = (0, 1.2) if rising else (1.2, 0)
+            lines.append(f"v{port.lower()} {port.lower()} 0 pwl(0 {start} 100p {start} {100e-12 + 10e-12 / 0.6:.6e} {stop})")
+        elif port in levels:
+            lines.append(f"v{port.lower()} {port.lower()} 0 {1.2 * levels[port]}")
+        elif port not in ("VDD", "VSS"):
+            lines.append(f"c{port.lower()} {port.lower()} 0 {load}")
+    lines += [".control", "tran 0.1p 3n 0 2p",
+              "meas tran standing find i(vvdd) at=3n",
+              "meas tran delivered integ i(vvdd) from=0 to=3n",
+              "let energy = -1.2 * (delivered - standing * 3n)", "print energy", "quit", ".endc", ".end"]
+    deck = root / f"second_{pin}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    output = spiceinit.run(deck, root / "second")
+    return float(re.search(r"^energy\s*=\s*(\S+)", output, re.M).group(1))
+
+
+def entry(cell, pin, related, when, kind):
+    for power in cell.get_groups("pin", pin)[0].get_groups("internal_power"):
+        if clean(power["related_pin"]) == related and clean(power["when"]) == when:
+            return float(power.get_groups(kind)[0].get_array("values")[0][0]) * 1e-12
+    raise AssertionError(f"no {kind} of {pin} from {related} when {when}")
+
+
+@pytest.fixture(scope="module")
+def schematic_libraries(tmp_path_factory):
+    root = project(tmp_path_factory.mktemp("characterise"), ["XOR2_DCVSL_1", "FA_HYB_1"])
+    patch = pytest.MonkeyPatch()
+    patch.setattr(characterise, "SLEWS", {7: (10e-12, 200e-12, 1.5e-9), 5: (10e-12, 1.5e-9)})
+    patch.setattr(characterise, "LOADS", {7: (0.5e-15, 10e-15, 150e-15), 5: (0.5e-15, 150e-15)})
+    try:
+        budgets = characterise.characterise(["XOR2_DCVSL_1", "FA_HYB_1"], root, ["tt"], jobs=2)
+    finally:
+        patch.undo()
+    text = (root / "build" / "lib" / "seven_carry_tt_1p20V_25C.lib").read_text()
+    cells = {cell.args[0]: cell for cell in parse_liberty(text).get_groups("cell")}
+    return root, text, cells, budgets
+
+
+def test_schematic_library_reads(schematic_libraries):
+    _, text, cells, budgets = schematic_libraries
+    assert text.startswith("/* Generated by seven_carry/characterise.py")
+    assert set(cells) == {"XOR2_DCVSL_1", "FA_HYB_1"}
+    assert {name: budget.transients >= 8 * 9 if name == "XOR2_DCVSL_1" else budget.transients >= 24 * 4
+            for name, _, budget in budgets} == {"XOR2_DCVSL_1": True, "FA_HYB_1": True}
+    adder = cells["FA_HYB_1"]
+    assert float(adder["area"]) == pytest.approx(7.68 * 2.94)
+    assert clean(adder.get_groups("pin", "CO")[0]["function"]) == "(A&B)|(CI&(A^B))"
+    carry = [timing for timing in adder.get_groups("pin", "CO")[0].get_groups("timing") if clean(timing["related_pin"]) == "A"]
+    assert len(carry) == 1 and carry[0].get("when") is None
+    assert len(adder.get_groups("leakage_power")) == 8
+
+
+@pytest.mark.parametrize("cell, pin, rising, side, entries", [
+    # A rises with B low: X rises and XN falls
+    ("XOR2_DCVSL_1", "A", True, {"B": 0}, [("X", "!B", "rise_power"), ("XN", "!B", "fall_power")]),
+    # A rises with B high and CI low: S falls and CO rises
+    ("FA_HYB_1", "A", True, {"B": 1, "CI": 0}, [("S", "B&!CI", "fall_power"), ("CO", "B&!CI", "rise_power")]),
+    # A rises with B and CI low: S rises alone
+    ("FA_HYB_1", "A", True, {"B": 0, "CI": 0}, [("S", "!B&!CI", "rise_power")]),
+])
+def test_entries_add_up_to_a_second_simulation(schematic_libraries, cell, pin, rising, side, entries):
+    root, _, cells, _ = schematic_libraries
+    load = 0.5e-15
+    total = sum(entry(cells[cell], output, pin, when, kind) for output, when, kind in entries)
+    rising_outputs = sum(kind == "rise_power" for _, _, kind in entries)
+    wanted = second_energy(root, cell, pin, rising, side, load) - rising_outputs * load * 1.2 ** 2
+    assert total == pytest.approx(wanted, rel=0.02)
+    others = [other for other in ("S", "CO") if cell == "FA_HYB_1" and other not in [output for output, _, _ in entries]]
+    for other in others:
+        with pytest.raises(AssertionError):
+            entry(cells[cell], other, pin, entries[0][1], "rise_power")

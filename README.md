@@ -26,7 +26,13 @@ The library is built with
 
     make
 
-and the tests and the sign-off are run with
+Liberty at the three corners of `signoff/seven_carry.limits.toml` is written to `build/lib` by
+
+    make lib
+
+which extracts every cell with `signoff extract` and characterises the extracted netlists in ngspice, at most `JOBS` runs at a time. Each run prints its transient count and CPU time by cell and corner, and keeps them in `build/characterise/budget.csv`.
+
+The tests and the sign-off are run with
 
     make check
 
@@ -38,7 +44,7 @@ The source tree is laid out as below.
 
 | Folder | Contents |
 |--------|----------|
-| `seven_carry/` | row template, rule reader, layer table, PCells, layout helpers, LEF and Verilog writers, spiceinit |
+| `seven_carry/` | row template, rule reader, layer table, PCells, layout helpers, LEF and Verilog writers, spiceinit, characteriser and Liberty writer |
 | `cells/CELL/` | hand-written schematic `CELL.cdl`, layout script `CELL.py`, generated Verilog `CELL.v` |
 | `lef/` | generated LEF of each cell and of the site |
 | `signoff/` | sign-off configuration, the locked limits file, the pending list |
