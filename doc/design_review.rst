@@ -59,7 +59,7 @@ The plan was reviewed before any design work, and every finding changed it. The 
      - A 7 by 7 library at three corners costs about 2 CPU hours of transients.
      - serious
      - The budget is counted in transients, grids may be 5 by 5, steps follow each grid point and side states are pruned.
-     - Not built yet: ``unbuilt:characteriser``. ``.ci/run`` prints its wall and CPU time.
+     - ``make lib`` prints the transient count and CPU time of every cell and corner and keeps them in ``build/characterise/budget.csv``. ``.ci/run`` prints its wall and CPU time.
    * - R9
      - The kit's spiceinit follows ``$PDK``, which names another kit on this machine, and ngspice ran two threads.
      - serious
@@ -99,6 +99,10 @@ The cases below were found while the cells were drawn and signed off, and each c
    * - Tap distance
      - ``template.tap_distance`` gives up one site for the snapping of tap positions, but tapcell's pitch is a whole number of tap widths, so that site is never lost. At 19.68 um the worst point of a row is 19.385 um from a tie, and at one site more (20.16 um) it is 19.865 um, still inside ``LU_b``.
      - The distance is kept at 19.68 um, which is conservative. ``tests/test_template.py`` checks the largest distance that the rule allows and one site past it, from the placements recorded by ``tests/cases/tap/tapcell_probe.tcl`` on OpenROAD 26Q2.
+
+   * - Side states kept
+     - The plan prunes side states to keep the characterisation inside its budget. Without pruning, ``seven_carry.characterise --cells XOR2_DCVSL_1 FA_HYB_1 --jobs 3`` on the netlists of ``tests/cases/characterise``, which are made from the schematics, took 3011 transients and 194.5 CPU s at tt, ss and ff (XOR2_DCVSL_1 on 7 by 7 points, FA_HYB_1 on 5 by 5), and ``make lib JOBS=3`` took 294 transients and 2.6 CPU s for INV_1, TIEHILO, TAP, FILL1 and FILL2.
+     - Every side state is simulated at every point, so each ``when`` group of internal power has its own table. Pruning is left to the core wave, whose CSKIP4_1 has 384 input edges a grid point.
 
 3 Listed misses
 ===============

@@ -462,3 +462,38 @@ def test_entries_add_up_to_a_second_simulation(schematic_libraries, cell, pin, r
     for other in others:
         with pytest.raises(AssertionError):
             entry(cells[cell], other, pin, entries[0][1], "rise_power")
+
+
+# ------------------------------------------------------------------------------
+# Liberty writer
+# ------------------------------------------------------------------------------
+
+def small_library(values):
+    table = liberty.Table((10e-12, 1e-9), (1e-15, 100e-15), np.asarray(values, float))
+    timing = liberty.Timing("A", "negative_unate", {}, table, table, table, table)
+    power = liberty.Power("A", {}, table, table)
+    cell = liberty.Cell("INV", 4.2336, 50e-12, [({"A": 0}, 30e-12), ({"A": 1}, 70e-12)],
+                        [liberty.InputPin("A", 2e-15, 2e-15, 1.9e-15)],
+                        [liberty.OutputPin("Y", "!A", 100e-15, [timing], [power])])
+    return liberty.Library("seven_carry_tt_1p20V_25C", "tt", 1.2, 25, [cell], 1e-9)
+
+
+def test_written_library_reads_back():
+    text = liberty.text(small_library([[20e-12, 300e-12], [60e-12, 340e-12]]))
+    library = parse_liberty(text)
+    assert float(library["nom_voltage"]) == 1.2
+    assert float(library["slew_lower_threshold_pct_rise"]) == 20
+    cell = library.get_groups("cell", "INV")[0]
+    assert float(cell["cell_leakage_power"]) == pytest.approx(50)
+    assert [clean(group["when"]) for group in cell.get_groups("leakage_power")] == ["!A", "A"]
+    pin = cell.get_groups("pin", "A")[0]
+    assert float(pin["capacitance"]) == pytest.approx(0.002)
+    rise = cell.get_groups("pin", "Y")[0].get_groups("timing")[0].get_groups("cell_rise")[0]
+    np.testing.assert_allclose(rise.get_array("values"), [[0.02, 0.3], [0.06, 0.34]])
+
+
+def test_writer_refuses_a_missing_entry():
+    with pytest.raises(liberty.LibertyError, match=r"not a finite number"):
+        liberty.text(small_library([[20e-12, np.nan], [60e-12, 340e-12]]))
+    with pytest.raises(liberty.LibertyError, match=r"holds \(2, 3\) values for 2 by 2 points"):
+        liberty.text(small_library([[20e-12, 300e-12, 1e-12], [60e-12, 340e-12, 1e-12]]))
