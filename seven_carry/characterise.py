@@ -415,9 +415,9 @@ class Simulation:
     def transients(self, jobs):
         """{point: figures} of every edge at every grid point."""
         every = edges(self.cell)
-        corners = [(0, 0), (0, len(self.loads) - 1), (len(self.slews) - 1, 0), (len(self.slews) - 1, len(self.loads) - 1)]
+        extremes = [(0, 0), (0, len(self.loads) - 1), (len(self.slews) - 1, 0), (len(self.slews) - 1, len(self.loads) - 1)]
         probe = self.run("probe", {point: self.guess(point) for edge in every
-                                   for point in (Point(edge, *at) for at in corners)})
+                                   for point in (Point(edge, *at) for at in extremes)})
 
         groups = {}
         for edge in every:
@@ -598,8 +598,8 @@ def characterise(names, root, corner_names=None, jobs=None, output=None):
     budgets = []
     for corner in chosen:
         views = [view for (cell, at), (view, _) in zip(pairs, done) if at == corner]
-        library = liberty.Library(f"seven_carry_{corner.label}", corner.process, corner.vdd, corner.temp,
-                                  views, max(SLEWS[7]))
+        library = liberty.Library(f"seven_carry_{corner.label}", corner.vdd, corner.temp,
+                                  views, max(max(slews) for slews in SLEWS.values()))
         liberty.write(Path(output or root / OUTPUT) / f"seven_carry_{corner.label}.lib", library)
     for (cell, corner), (_, budget) in zip(pairs, done):
         budgets.append((cell.name, corner.name, budget))

@@ -109,7 +109,6 @@ class Cell:
 @dataclasses.dataclass
 class Library:
     name: str
-    process: str
     vdd: float
     temperature: float
     cells: list

@@ -2,7 +2,6 @@
 # measure.py   edge, charge and energy figures from ngspice waveforms
 # ------------------------------------------------------------------------------
 
-import math
 import re
 from pathlib import Path
 
@@ -193,8 +192,3 @@ def interpolate(axis, values, at):
         raise MeasureError(f"{at:.4g} lies outside {axis[0]:.4g} to {axis[-1]:.4g}")
     return float(np.interp(at, axis, values))
 
-
-def finite(value, what):
-    if not math.isfinite(value):
-        raise MeasureError(f"{what} is not a finite number")
-    return value

@@ -475,7 +475,7 @@ def small_library(values):
     cell = liberty.Cell("INV", 4.2336, 50e-12, [({"A": 0}, 30e-12), ({"A": 1}, 70e-12)],
                         [liberty.InputPin("A", 2e-15, 2e-15, 1.9e-15)],
                         [liberty.OutputPin("Y", "!A", 100e-15, [timing], [power])])
-    return liberty.Library("seven_carry_tt_1p20V_25C", "tt", 1.2, 25, [cell], 1e-9)
+    return liberty.Library("seven_carry_tt_1p20V_25C", 1.2, 25, [cell], 1e-9)
 
 
 def test_written_library_reads_back():
