@@ -23,6 +23,7 @@ LEF      := $(CELLS:%=build/lef/%.lef) build/lef/seven_carry_site.lef
 VERILOG  := $(CELLS:%=build/verilog/%.v)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIB      := $(CORNERS:%=build/lib/seven_carry_%.lib)
+TT_LIB   := build/lib/seven_carry_tt_1p20V_25C.lib
 CHARACTERISER := seven_carry/characterise.py seven_carry/liberty.py seven_carry/measure.py \
                  seven_carry/logic.py seven_carry/functions.py seven_carry/spiceinit.py
 
@@ -51,8 +52,8 @@ build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl seven_carry/lef.py
 build/lef/seven_carry_site.lef: seven_carry/lef.py seven_carry/template.py
 	$(PYTHON) -m seven_carry.lef --site -o $@
 
-build/verilog/%.v: cells/$$*/$$*.cdl seven_carry/verilog.py seven_carry/functions.py
-	$(PYTHON) -m seven_carry.verilog --cell $* --cdl $< -o $@
+build/verilog/%.v: cells/$$*/$$*.cdl $(TT_LIB) seven_carry/verilog.py seven_carry/tables.py seven_carry/functions.py
+	$(PYTHON) -m seven_carry.verilog --cell $* --cdl $< --liberty $(TT_LIB) -o $@
 
 build/spice/.spiceinit: seven_carry/spiceinit.py
 	$(PYTHON) -m seven_carry.spiceinit -o $@

@@ -9,7 +9,9 @@ from pathlib import Path
 
 import pytest
 
-from seven_carry import rules, spiceinit
+from liberty.parser import parse_liberty
+
+from seven_carry import characterise, rules, spiceinit
 
 REPO = Path(__file__).resolve().parent.parent
 CASES = REPO / "tests" / "cases"
@@ -67,3 +69,35 @@ def cell_gds(tmp_path_factory):
         return built[cell]
 
     return build
+
+
+# ------------------------------------------------------------------------------
+# Characterised schematics
+# ------------------------------------------------------------------------------
+
+def project(tmp_path, cells):
+    """A project root with the locked limits and the named test netlists and LEF stand-ins."""
+    (tmp_path / "signoff").mkdir()
+    shutil.copy(REPO / characterise.LIMITS, tmp_path / characterise.LIMITS)
+    for folder in ("build/extracted", "build/lef"):
+        (tmp_path / folder).mkdir(parents=True)
+    for cell in cells:
+        shutil.copy(CASES / "characterise" / f"{cell}.spice", tmp_path / characterise.NETLIST.format(cell=cell))
+        shutil.copy(CASES / "characterise" / f"{cell}.lef", tmp_path / characterise.LEF.format(cell=cell))
+    return tmp_path
+
+
+@pytest.fixture(scope="session")
+def schematic_libraries(tmp_path_factory):
+    """tt Liberty of XOR2_DCVSL_1 and FA_HYB_1 on their schematic netlists, on a coarse grid, once a session."""
+    root = project(tmp_path_factory.mktemp("characterise"), ["XOR2_DCVSL_1", "FA_HYB_1"])
+    patch = pytest.MonkeyPatch()
+    patch.setattr(characterise, "SLEWS", {7: (10e-12, 200e-12, 1.5e-9), 5: (10e-12, 1.5e-9)})
+    patch.setattr(characterise, "LOADS", {7: (0.5e-15, 10e-15, 150e-15), 5: (0.5e-15, 150e-15)})
+    try:
+        budgets = characterise.characterise(["XOR2_DCVSL_1", "FA_HYB_1"], root, ["tt"], jobs=2)
+    finally:
+        patch.undo()
+    text = (root / "build" / "lib" / "seven_carry_tt_1p20V_25C.lib").read_text()
+    cells = {cell.args[0]: cell for cell in parse_liberty(text).get_groups("cell")}
+    return root, text, cells, budgets

@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------
 
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -16,9 +15,8 @@ from seven_carry import characterise, liberty, logic, measure, spiceinit
 from seven_carry.characterise import CharacteriseError, Corner, Edge, Point
 from seven_carry.measure import MeasureError, Unsettled
 
-from conftest import CASES, REPO
+from conftest import REPO, project
 
-CHARACTERISE = CASES / "characterise"
 TT = Corner("tt", "tt", 1.2, 25)
 
 
@@ -315,18 +313,6 @@ def test_window_follows_the_expected_delay():
 # Cells, corners and the command line
 # ------------------------------------------------------------------------------
 
-def project(tmp_path, cells):
-    """A project root with the locked limits and the named test netlists and LEF stand-ins."""
-    (tmp_path / "signoff").mkdir()
-    shutil.copy(REPO / characterise.LIMITS, tmp_path / characterise.LIMITS)
-    for folder in ("build/extracted", "build/lef"):
-        (tmp_path / folder).mkdir(parents=True)
-    for cell in cells:
-        shutil.copy(CHARACTERISE / f"{cell}.spice", tmp_path / characterise.NETLIST.format(cell=cell))
-        shutil.copy(CHARACTERISE / f"{cell}.lef", tmp_path / characterise.LEF.format(cell=cell))
-    return tmp_path
-
-
 def test_corners_of_the_limits_file():
     found = characterise.corners(REPO / characterise.LIMITS)
     assert [corner.label for corner in found] == ["tt_1p20V_25C", "ss_1p08V_125C", "ff_1p32V_m40C"]
@@ -412,21 +398,6 @@ def entry(cell, pin, related, when, kind):
         if clean(power["related_pin"]) == related and clean(power["when"]) == when:
             return float(power.get_groups(kind)[0].get_array("values")[0][0]) * 1e-12
     raise AssertionError(f"no {kind} of {pin} from {related} when {when}")
-
-
-@pytest.fixture(scope="module")
-def schematic_libraries(tmp_path_factory):
-    root = project(tmp_path_factory.mktemp("characterise"), ["XOR2_DCVSL_1", "FA_HYB_1"])
-    patch = pytest.MonkeyPatch()
-    patch.setattr(characterise, "SLEWS", {7: (10e-12, 200e-12, 1.5e-9), 5: (10e-12, 1.5e-9)})
-    patch.setattr(characterise, "LOADS", {7: (0.5e-15, 10e-15, 150e-15), 5: (0.5e-15, 150e-15)})
-    try:
-        budgets = characterise.characterise(["XOR2_DCVSL_1", "FA_HYB_1"], root, ["tt"], jobs=2)
-    finally:
-        patch.undo()
-    text = (root / "build" / "lib" / "seven_carry_tt_1p20V_25C.lib").read_text()
-    cells = {cell.args[0]: cell for cell in parse_liberty(text).get_groups("cell")}
-    return root, text, cells, budgets
 
 
 def test_schematic_library_reads(schematic_libraries):
