@@ -24,10 +24,12 @@ VERILOG  := $(CELLS:%=build/verilog/%.v)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIB      := $(CORNERS:%=build/lib/seven_carry_%.lib)
 TT_LIB   := build/lib/seven_carry_tt_1p20V_25C.lib
+DATASHEETS := $(CELLS:%=doc/datasheets/%.rst)
+PICTURES := $(CELLS:%=build/datasheets/%.png)
 CHARACTERISER := seven_carry/characterise.py seven_carry/liberty.py seven_carry/measure.py \
                  seven_carry/logic.py seven_carry/functions.py seven_carry/spiceinit.py
 
-.PHONY: all gds lef verilog spiceinit extract lib views check test signoff clean
+.PHONY: all gds lef verilog spiceinit extract lib views datasheets check test signoff clean
 .SECONDEXPANSION:
 
 all: gds lef verilog spiceinit
@@ -76,6 +78,19 @@ views: lef verilog
 	for cell in $(CELLS); do cp build/verilog/$$cell.v cells/$$cell/$$cell.v; done
 
 # ------------------------------------------------------------------------------
+# Datasheets
+# ------------------------------------------------------------------------------
+
+datasheets: $(DATASHEETS) $(PICTURES)
+
+doc/datasheets/%.rst: $(LIB) build/lef/%.lef cells/$$*/$$*.cdl seven_carry/datasheet.py seven_carry/tables.py \
+                      seven_carry/functions.py
+	$(PYTHON) -m seven_carry.datasheet --cell $* -o $@
+
+build/datasheets/%.png: build/gds/%.gds build/lef/%.lef seven_carry/datasheet.py
+	$(PYTHON) -m seven_carry.datasheet --cell $* --picture $@
+
+# ------------------------------------------------------------------------------
 # Checks
 # ------------------------------------------------------------------------------
 
@@ -88,4 +103,5 @@ signoff: all
 	signoff run signoff/seven_carry.toml
 
 clean:
-	rm -rf build/gds build/lef build/verilog build/spice build/signoff build/extracted build/characterise build/lib
+	rm -rf build/gds build/lef build/verilog build/spice build/signoff build/extracted build/characterise build/lib \
+	       build/datasheets

@@ -4,7 +4,7 @@
 
 # seven_carry
 
-seven_carry is a standard-cell library for the IHP SG13G2 process on a 7-track row of 2.94 um. It is built around the hybrid-CMOS full adder of "Energy-Efficient CMOS Full Adders" (Section III, Fig. 4) and is aimed at an open-shuttle tapeout. Every view is generated from source: layouts are drawn in Python on klayout.db with the project's own PCells, and LEF and Verilog are written from the layouts and schematics.
+seven_carry is a standard-cell library for the IHP SG13G2 process on a 7-track row of 2.94 um. It is built around the hybrid-CMOS full adder of "Energy-Efficient CMOS Full Adders" (Section III, Fig. 4) and is aimed at an open-shuttle tapeout. Every view is generated from source: layouts are drawn in Python on klayout.db with the project's own PCells, and LEF and Verilog are written from the layouts, the schematics and the tt Liberty.
 
 ## 1 Requirements
 
@@ -30,7 +30,13 @@ Liberty at the three corners of `signoff/seven_carry.limits.toml` is written to 
 
     make lib
 
-which extracts every cell with `signoff extract` and characterises the extracted netlists in ngspice, at most `JOBS` runs at a time. Each run prints its transient count and CPU time by cell and corner, and keeps them in `build/characterise/budget.csv`.
+which extracts every cell with `signoff extract` and characterises the extracted netlists in ngspice, at most `JOBS` runs at a time. Each run prints its transient count and CPU time by cell and corner, and keeps them in `build/characterise/budget.csv`. The Verilog models take their path delays from the tt Liberty, so `make` runs these steps as well.
+
+The datasheets in `doc/datasheets` and their layout pictures in `build/datasheets` are written by
+
+    make datasheets
+
+The pages are committed and the pictures are not, so a page shows its picture only after this target has run.
 
 The tests and the sign-off are run with
 
@@ -44,11 +50,11 @@ The source tree is laid out as below.
 
 | Folder | Contents |
 |--------|----------|
-| `seven_carry/` | row template, rule reader, layer table, PCells, layout helpers, LEF and Verilog writers, spiceinit, characteriser and Liberty writer |
-| `cells/CELL/` | hand-written schematic `CELL.cdl`, layout script `CELL.py`, generated Verilog `CELL.v` |
+| `seven_carry/` | row template, rule reader, layer table, PCells, layout helpers, LEF and Verilog writers, spiceinit, characteriser, Liberty writer and reader, datasheet writer |
+| `cells/CELL/` | hand-written schematic `CELL.cdl`, layout script `CELL.py`, generated Verilog `CELL.v` with specify |
 | `lef/` | generated LEF of each cell and of the site |
 | `signoff/` | sign-off configuration, the locked limits file, the pending list |
-| `doc/` | design review table and design notes |
+| `doc/` | design review table, generated datasheets and design notes |
 | `tests/` | pytest files with their cases |
 
 The locked limits file `signoff/seven_carry.limits.toml` is the specification's part of the configuration and is never edited here.
