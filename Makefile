@@ -16,19 +16,30 @@ ifeq ($(wildcard $(KIT)/libs.tech),)
 $(error PDK_ROOT ($(PDK_ROOT)) holds no ihp-sg13g2)
 endif
 
+CORNERS  := tt_1p20V_25C ss_1p08V_125C ff_1p32V_m40C
+
 GDS      := $(CELLS:%=build/gds/%.gds)
 LEF      := $(CELLS:%=build/lef/%.lef) build/lef/seven_carry_site.lef
 VERILOG  := $(CELLS:%=build/verilog/%.v)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LIB      := $(CORNERS:%=build/lib/seven_carry_%.lib)
+TT_LIB   := build/lib/seven_carry_tt_1p20V_25C.lib
+DATASHEETS := $(CELLS:%=doc/datasheets/%.rst)
+PICTURES := $(CELLS:%=build/datasheets/%.png)
+CHARACTERISER := seven_carry/characterise.py seven_carry/liberty.py seven_carry/measure.py \
+                 seven_carry/logic.py seven_carry/functions.py seven_carry/spiceinit.py
 
-.PHONY: all gds lef verilog spiceinit views check test signoff clean
+.PHONY: all gds lef verilog spiceinit extract lib views datasheets check test signoff clean
 .SECONDEXPANSION:
 
-all: gds lef verilog spiceinit
+all: gds lef verilog spiceinit datasheets
 
 gds: $(GDS)
 lef: $(LEF)
 verilog: $(VERILOG)
 spiceinit: build/spice/.spiceinit
+extract: $(EXTRACTED)
+lib: $(LIB)
 
 # ------------------------------------------------------------------------------
 # Views
@@ -43,17 +54,43 @@ build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl seven_carry/lef.py
 build/lef/seven_carry_site.lef: seven_carry/lef.py seven_carry/template.py
 	$(PYTHON) -m seven_carry.lef --site -o $@
 
-build/verilog/%.v: cells/$$*/$$*.cdl seven_carry/verilog.py seven_carry/functions.py
-	$(PYTHON) -m seven_carry.verilog --cell $* --cdl $< -o $@
+build/verilog/%.v: cells/$$*/$$*.cdl $(TT_LIB) seven_carry/verilog.py seven_carry/tables.py seven_carry/functions.py
+	$(PYTHON) -m seven_carry.verilog --cell $* --cdl $< --liberty $(TT_LIB) -o $@
 
 build/spice/.spiceinit: seven_carry/spiceinit.py
 	$(PYTHON) -m seven_carry.spiceinit -o $@
 
-# Copies the built LEF and Verilog over the committed ones; run after a change
+# ------------------------------------------------------------------------------
+# Extraction and characterisation
+# ------------------------------------------------------------------------------
+
+# One signoff extract for all cells, since it empties its log folder first
+$(EXTRACTED) &: $(GDS) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl)
+	signoff extract signoff/seven_carry.toml $(CELLS) -j $(JOBS) --out build/signoff/extract
+
+$(LIB) &: $(EXTRACTED) $(LEF) $(CHARACTERISER) signoff/seven_carry.limits.toml
+	$(PYTHON) -m seven_carry.characterise --cells $(CELLS) --jobs $(JOBS)
+
+# Copies the built LEF, Liberty and Verilog over the committed ones; run after a change
 # that moves them, since the rebuilt check compares the two
-views: lef verilog
+views: lef verilog lib
 	cp $(LEF) lef/
+	mkdir -p lib
+	cp $(LIB) lib/
 	for cell in $(CELLS); do cp build/verilog/$$cell.v cells/$$cell/$$cell.v; done
+
+# ------------------------------------------------------------------------------
+# Datasheets
+# ------------------------------------------------------------------------------
+
+datasheets: $(DATASHEETS) $(PICTURES)
+
+doc/datasheets/%.rst: $(LIB) build/lef/%.lef cells/$$*/$$*.cdl seven_carry/datasheet.py seven_carry/tables.py \
+                      seven_carry/functions.py
+	$(PYTHON) -m seven_carry.datasheet --cell $* -o $@
+
+build/datasheets/%.png: build/gds/%.gds build/lef/%.lef seven_carry/datasheet.py
+	$(PYTHON) -m seven_carry.datasheet --cell $* --picture $@
 
 # ------------------------------------------------------------------------------
 # Checks
@@ -68,4 +105,5 @@ signoff: all
 	signoff run signoff/seven_carry.toml
 
 clean:
-	rm -rf build/gds build/lef build/verilog build/spice build/signoff
+	rm -rf build/gds build/lef build/verilog build/spice build/signoff build/extracted build/characterise build/lib \
+	       build/datasheets
