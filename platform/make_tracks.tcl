@@ -1,0 +1,18 @@
+# ------------------------------------------------------------------------------
+# make_tracks.tcl   routing tracks of the 2.94 um row
+# ------------------------------------------------------------------------------
+
+source $::env(PLATFORM_DIR)/template.tcl
+
+# Row tracks
+make_tracks Metal1    -x_offset $seven_carry(m2_offset) -x_pitch $seven_carry(m2_pitch) \
+                      -y_offset $seven_carry(m1_offset) -y_pitch $seven_carry(m1_pitch)
+make_tracks Metal2    -x_offset $seven_carry(m2_offset) -x_pitch $seven_carry(m2_pitch) \
+                      -y_offset $seven_carry(m1_offset) -y_pitch $seven_carry(m1_pitch)
+
+# Upper layers, as in the kit's platform
+make_tracks Metal3    -x_offset 0.0  -x_pitch 0.48 -y_offset 0.0  -y_pitch 0.48
+make_tracks Metal4    -x_offset 0.0  -x_pitch 0.42 -y_offset 0.0  -y_pitch 0.42
+make_tracks Metal5    -x_offset 0.0  -x_pitch 3.48 -y_offset 0.0  -y_pitch 0.48
+make_tracks TopMetal1 -x_offset 1.46 -x_pitch 2.28 -y_offset 1.46 -y_pitch 2.28
+make_tracks TopMetal2 -x_offset 2.0  -x_pitch 4.0  -y_offset 2.0  -y_pitch 4.0
