@@ -17,6 +17,7 @@ $(error PDK_ROOT ($(PDK_ROOT)) holds no ihp-sg13g2)
 endif
 
 CORNERS  := tt_1p20V_25C ss_1p08V_125C ff_1p32V_m40C
+BLOCKS   := test_row
 
 GDS      := $(CELLS:%=build/gds/%.gds)
 LEF      := $(CELLS:%=build/lef/%.lef) build/lef/seven_carry_site.lef
@@ -26,7 +27,10 @@ LIB      := $(CORNERS:%=build/lib/seven_carry_%.lib)
 CHARACTERISER := seven_carry/characterise.py seven_carry/liberty.py seven_carry/measure.py \
                  seven_carry/logic.py seven_carry/functions.py seven_carry/spiceinit.py
 
-.PHONY: all gds lef verilog spiceinit extract lib views check test signoff clean
+PLATFORM := build/platform/library.mk
+ROUTED   := $(BLOCKS:%=build/block/%/6_final.gds)
+
+.PHONY: all gds lef verilog spiceinit extract lib platform block views check test signoff clean
 .SECONDEXPANSION:
 
 all: gds lef verilog spiceinit
@@ -37,6 +41,8 @@ verilog: $(VERILOG)
 spiceinit: build/spice/.spiceinit
 extract: $(EXTRACTED)
 lib: $(LIB)
+platform: $(PLATFORM)
+block: $(ROUTED)
 
 # ------------------------------------------------------------------------------
 # Views
@@ -68,6 +74,26 @@ $(EXTRACTED) &: $(GDS) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl)
 $(LIB) &: $(EXTRACTED) $(LEF) $(CHARACTERISER) signoff/seven_carry.limits.toml
 	$(PYTHON) -m seven_carry.characterise --cells $(CELLS) --jobs $(JOBS)
 
+# ------------------------------------------------------------------------------
+# Flow platform and blocks
+# ------------------------------------------------------------------------------
+
+$(PLATFORM): $(GDS) $(LIB) lef/*.lef platform/* seven_carry/platform.py seven_carry/template.py
+	$(PYTHON) -m seven_carry.platform --cells $(CELLS) -o build/platform
+
+# Each run starts in an empty folder, which holds the flow's results, logs,
+# reports and objects of that run only
+build/block/%/6_final.odb build/block/%/6_final.gds: $(PLATFORM) blocks/$$*/*
+	rm -rf build/block/$*
+	$(MAKE) -f $(FLOW_HOME)/Makefile finish \
+	    DESIGN_CONFIG=$(CURDIR)/blocks/$*/config.mk \
+	    PLATFORM_DIR=$(CURDIR)/build/platform \
+	    RESULTS_DIR=$(CURDIR)/build/block/$* \
+	    LOG_DIR=$(CURDIR)/build/block/$*/logs \
+	    REPORTS_DIR=$(CURDIR)/build/block/$*/reports \
+	    OBJECTS_DIR=$(CURDIR)/build/block/$*/objects \
+	    NUM_CORES=$(JOBS)
+
 # Copies the built LEF and Verilog over the committed ones; run after a change
 # that moves them, since the rebuilt check compares the two
 views: lef verilog
@@ -80,11 +106,12 @@ views: lef verilog
 
 check: test signoff
 
-test: all
+test: all block
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: all
+signoff: all block
 	signoff run signoff/seven_carry.toml
 
 clean:
-	rm -rf build/gds build/lef build/verilog build/spice build/signoff build/extracted build/characterise build/lib
+	rm -rf build/gds build/lef build/verilog build/spice build/signoff build/extracted build/characterise build/lib \
+	    build/platform build/block

@@ -1,0 +1,12 @@
+// Written by hand for tests/test_placed.py: two inverters and a tie
+module pair (A, Y, LO);
+  input  A;
+  output Y;
+  output LO;
+
+  wire mid;
+
+  INV_1 first (.A(A), .Y(mid));
+  INV_1 second (.A(mid), .Y(Y));
+  TIEHILO tie (.HI(), .LO(LO));
+endmodule

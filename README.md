@@ -16,6 +16,7 @@ The build needs the tools below on PATH and the kit under `PDK_ROOT`.
 | Python 3.11 with `venv` | layout scripts, LEF and Verilog writers, tests (packages in `requirements.txt`) |
 | ngspice | simulation with the project's own spiceinit |
 | KLayout, Magic, Netgen | used by `signoff` |
+| OpenROAD-flow-scripts under `FLOW_HOME`, with OpenROAD and Yosys | placement and routing of the blocks |
 | `signoff` | the project's sign-off |
 
 `signoff` is a tool the project needs and does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is on the list in `signoff/pending`.
@@ -32,6 +33,12 @@ Liberty at the three corners of `signoff/seven_carry.limits.toml` is written to 
 
 which extracts every cell with `signoff extract` and characterises the extracted netlists in ngspice, at most `JOBS` runs at a time. Each run prints its transient count and CPU time by cell and corner, and keeps them in `build/characterise/budget.csv`.
 
+The blocks of `blocks/` are placed and routed with
+
+    make block
+
+which assembles the flow platform under `build/platform` from `platform/`, the kit's technology LEF and KLayout files, and the library's LEF, Liberty and GDS, and then runs OpenROAD-flow-scripts on each block into its own run folder `build/block/NAME`, ending in `6_final.odb` and `6_final.gds`. The flow uses `JOBS` threads. The platform holds every netlist as written: instances are dont_touch from the floorplan on, ports are not buffered, and the repair passes and clock tree synthesis are skipped.
+
 The tests and the sign-off are run with
 
     make check
@@ -44,9 +51,11 @@ The source tree is laid out as below.
 
 | Folder | Contents |
 |--------|----------|
-| `seven_carry/` | row template, rule reader, layer table, PCells, layout helpers, LEF and Verilog writers, spiceinit, characteriser and Liberty writer |
+| `seven_carry/` | row template, rule reader, layer table, PCells, layout helpers, LEF and Verilog writers, spiceinit, characteriser and Liberty writer, platform assembly, checks of placed blocks |
 | `cells/CELL/` | hand-written schematic `CELL.cdl`, layout script `CELL.py`, generated Verilog `CELL.v` |
 | `lef/` | generated LEF of each cell and of the site |
+| `platform/` | OpenROAD-flow-scripts platform of the 2.94 um row: settings, tracks, taps, supply grid and the hooks that keep netlists fixed |
+| `blocks/NAME/` | structural Verilog, SDC and flow settings of each block |
 | `signoff/` | sign-off configuration, the locked limits file, the pending list |
 | `doc/` | design review table and design notes |
 | `tests/` | pytest files with their cases |
