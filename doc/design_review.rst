@@ -34,17 +34,17 @@ The plan was reviewed before any design work, and every finding changed it. The 
      - The routed block of the central wave could not use every row cell.
      - serious
      - The adders block grows by wave and holds XOR2_DCVSL_1, INV_1 and TIEHILO in the central wave.
-     - Not built yet: ``seven_carry:routed`` and ``unbuilt:block_adders``.
+     - Signoff ``routed`` passes on ``blocks/test_row``, which uses every row cell drawn today (INV_1, TIEHILO, TAP, FILL1, FILL2). The adders block is not built yet (``unbuilt:block_adders``).
    * - R4
      - The flow buffers ports and resizes or swaps cells, which breaks LVS against the structural netlist.
      - serious
      - Every instance is dont_touch, ports are not buffered and the repair passes are skipped.
-     - Not built yet: ``unbuilt:platform`` and ``unbuilt:instance_list_test``.
+     - ``tests/test_placed.py`` holds the instances and connections of every routed block under ``build/block`` equal to its structural Verilog. LVS of RCA4 is not built yet (``unbuilt:block_rca4``).
    * - R5
      - ``tapcell -distance`` at the in-row pitch left row starts more than ``LU_b`` from a substrate tie.
      - serious
      - TAP is tap and endcap, and ``seven_carry/template.py`` derives the distance from ``LU_b``, the tie width and one site.
-     - ``tests/test_template.py`` repeats tapcell's placement for both orientations and the row ends. The routed drc is not built yet (``seven_carry:routed``).
+     - ``tests/test_template.py`` repeats tapcell's placement for both orientations and the row ends. ``tests/test_placed.py`` checks that every row of each routed block starts and ends with TAP and that no two taps of a row lie more than twice the distance apart. Signoff ``routed`` drc of ``blocks/test_row`` passes with no LU item.
    * - R6
      - NWell and pSD ending on the side edges broke ``NW_c`` and ``pSD_c`` for a PMOS at a row end or beside TAP.
      - serious
@@ -79,7 +79,7 @@ The plan was reviewed before any design work, and every finding changed it. The 
      - A routed row without fill breaks ``NW_b`` and the pSD spacing in gaps of two sites or more.
      - serious
      - FILL1 and FILL2 come with the central cells.
-     - Signoff ``drc`` and ``abutment`` of FILL1 and FILL2 pass in CI. The routed drc is not built yet (``seven_carry:routed``).
+     - Signoff ``drc`` and ``abutment`` of FILL1 and FILL2 pass in CI, and signoff ``routed`` drc of ``blocks/test_row``, filled with FILL1 and FILL2, passes.
 
 2 Changes found in real runs
 ============================
@@ -103,6 +103,18 @@ The cases below were found while the cells were drawn and signed off, and each c
    * - Side states kept
      - The plan prunes side states to keep the characterisation inside its budget. Without pruning, ``seven_carry.characterise --cells XOR2_DCVSL_1 FA_HYB_1 --jobs 3`` on the netlists of ``tests/cases/characterise``, which are made from the schematics, took 3011 transients and 194.5 CPU s at tt, ss and ff (XOR2_DCVSL_1 on 7 by 7 points, FA_HYB_1 on 5 by 5), and ``make lib JOBS=3`` took 294 transients and 2.6 CPU s for INV_1, TIEHILO, TAP, FILL1 and FILL2.
      - Every side state is simulated at every point, so each ``when`` group of internal power has its own table. Pruning is left to the core wave, whose CSKIP4_1 has 384 input edges a grid point.
+   * - Taps of neighbouring rows
+     - tapcell gives the bottom and top rows half the pitch of the inner rows (19.2 um against 39.36 um). In ``blocks/test_row`` the bottom row's tap at 38.4 um from the row start met the tap of the next row at 39.36 um corner to corner, which left a pSD neck of 0.15 um under ``pSD_a`` (0.31 um). Signoff ``routed`` reported it at (57.12, 20.58). A trial core of 120 um showed the same case between an inner tap 0.96 um before the row end and the endcaps of the rows above and below. Signoff ``abutment`` does not place two TAPs diagonally, so it passed.
+     - ``platform/tapcell.tcl`` moves a tap of the bottom or top row that lies one or two sites from an inner tap of the next row onto that tap's x, where the two abut as the endcaps of every row do, and moves any other such tap left, which keeps its row's pitch, until it is aligned with or clear of every tap of the next rows. ``make block`` and ``signoff run signoff/seven_carry.toml --only routed`` then pass, and so did trial cores of 57.6 by 58.8 um and 120 by 58.8 um.
+   * - Repair without a buffer
+     - The floorplan's timing repair, the resize step's design repair and clock tree synthesis stop with RSZ-0022 and RSZ-0110 when the library holds no buffer that they may use, and OpenROAD-flow-scripts has no switch that skips the first two.
+     - ``platform/fixed_netlist.tcl`` replaces the two repair helpers and ``clock_tree_synthesis`` with no-ops, through the hooks before the floorplan, the resize step and CTS. The other repairs are switched off by the flow's ``SKIP_*`` settings.
+   * - Supply pins of frozen instances
+     - ``global_connect`` skips dont_touch instances (ODB-0383), so the supply pins of a netlist frozen before the floorplan stayed open.
+     - ``platform/dont_touch.tcl`` joins the supply pins before it marks the instances dont_touch.
+   * - Room for the straps
+     - The kit's TopMetal1 and TopMetal2 straps (2.2 um wide at a pitch of 75.6 um, offset 13.6 um) need a core of at least 53.6 um in each direction. A core of 48 um stopped with PDN-0185.
+     - ``blocks/test_row`` has a core of 57.6 by 55.86 um (19 rows of 120 sites) for its 9 cells. A smaller block needs a platform setting for the strap pitch.
 
 3 Listed misses
 ===============
