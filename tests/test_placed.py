@@ -17,9 +17,63 @@ INSERTED = {"TAP", "FILL1", "FILL2"}
 BLOCKS = sorted(folder.name for folder in (REPO / "blocks").iterdir() if (folder / "config.mk").is_file())
 PAIR = CASES / "blocks" / "pair"
 
+# Two rows of 100 sites with taps at the largest pitch that the template
+# allows, 39.36 um. It is kept here, since DEF files are not committed.
+PAIR_DEF = """\
+VERSION 5.8 ;
+DIVIDERCHAR "/" ;
+BUSBITCHARS "[]" ;
+DESIGN pair ;
+UNITS DISTANCE MICRONS 1000 ;
+DIEAREA ( 0 0 ) ( 48000 5880 ) ;
+ROW ROW_0 seven_carry_site 0 0 N DO 100 BY 1 STEP 480 0 ;
+ROW ROW_1 seven_carry_site 0 2940 FS DO 100 BY 1 STEP 480 0 ;
+COMPONENTS 11 ;
+    - PHY_EDGE_ROW_0_Left_0 TAP + SOURCE DIST + FIXED ( 0 0 ) N ;
+    - PHY_EDGE_ROW_0_Right_0 TAP + SOURCE DIST + FIXED ( 47040 0 ) FN ;
+    - PHY_EDGE_ROW_1_Left_1 TAP + SOURCE DIST + FIXED ( 0 2940 ) FS ;
+    - PHY_EDGE_ROW_1_Right_1 TAP + SOURCE DIST + FIXED ( 47040 2940 ) S ;
+    - TAP_TAPCELL_ROW_0_2 TAP + SOURCE DIST + FIXED ( 19680 0 ) N ;
+    - TAP_TAPCELL_ROW_1_3 TAP + SOURCE DIST + FIXED ( 39360 2940 ) FS ;
+    - FILLER_0_1 FILL2 + SOURCE DIST + PLACED ( 960 0 ) N ;
+    - FILLER_1_1 FILL1 + SOURCE DIST + PLACED ( 960 2940 ) FS ;
+    - first INV_1 + PLACED ( 4800 0 ) N ;
+    - second INV_1 + PLACED ( 9600 0 ) N ;
+    - tie TIEHILO + PLACED ( 4800 2940 ) FS ;
+END COMPONENTS
+PINS 5 ;
+    - A + NET A + DIRECTION INPUT + USE SIGNAL
+      + PORT
+        + LAYER Metal2 ( -100 0 ) ( 100 200 )
+        + PLACED ( 5040 0 ) N ;
+    - LO + NET LO + DIRECTION OUTPUT + USE SIGNAL
+      + PORT
+        + LAYER Metal2 ( -100 0 ) ( 100 200 )
+        + PLACED ( 6000 5880 ) S ;
+    - VDD + NET VDD + SPECIAL + DIRECTION INOUT + USE POWER ;
+    - VSS + NET VSS + SPECIAL + DIRECTION INOUT + USE GROUND ;
+    - Y + NET Y + DIRECTION OUTPUT + USE SIGNAL
+      + PORT
+        + LAYER Metal2 ( -100 0 ) ( 100 200 )
+        + PLACED ( 10800 0 ) N ;
+END PINS
+SPECIALNETS 2 ;
+    - VDD ( * VDD ) + USE POWER ;
+    - VSS ( * VSS ) + USE GROUND ;
+END SPECIALNETS
+NETS 4 ;
+    - A ( PIN A ) ( first A ) + USE SIGNAL
+      + ROUTED Metal2 ( 5040 0 ) ( * 1200 ) ;
+    - LO ( PIN LO ) ( tie LO ) + USE SIGNAL ;
+    - Y ( PIN Y ) ( second Y ) + USE SIGNAL ;
+    - mid ( first Y ) ( second A ) + USE SIGNAL
+      + ROUTED Metal2 ( 6000 1200 ) ( 10080 * ) ;
+END NETS
+END DESIGN
+"""
 
-def edited(tmp_path, source, *changes, suffix):
-    text = source.read_text()
+
+def edited(tmp_path, text, *changes, suffix):
     for old, new in changes:
         assert old in text
         text = text.replace(old, new)
@@ -29,11 +83,11 @@ def edited(tmp_path, source, *changes, suffix):
 
 
 def pair_def(tmp_path, *changes):
-    return placed.read_def(edited(tmp_path, PAIR.with_suffix(".def"), *changes, suffix=".def"))
+    return placed.read_def(edited(tmp_path, PAIR_DEF, *changes, suffix=".def"))
 
 
 def pair_verilog(tmp_path, *changes):
-    return placed.read_verilog(edited(tmp_path, PAIR.with_suffix(".v"), *changes, suffix=".v"))
+    return placed.read_verilog(edited(tmp_path, PAIR.with_suffix(".v").read_text(), *changes, suffix=".v"))
 
 
 # ------------------------------------------------------------------------------
@@ -76,8 +130,8 @@ def test_routed_rows_start_and_end_with_taps(routed, name):
 # Netlist comparison
 # ------------------------------------------------------------------------------
 
-def test_pair_matches():
-    block, netlist = placed.read_def(PAIR.with_suffix(".def")), placed.read_verilog(PAIR.with_suffix(".v"))
+def test_pair_matches(tmp_path):
+    block, netlist = pair_def(tmp_path), placed.read_verilog(PAIR.with_suffix(".v"))
     assert len(netlist.masters) == 3
     assert netlist.nets["mid"] == {("first", "Y"), ("second", "A")}
     assert netlist.nets["A"] == {("PIN", "A"), ("first", "A")}
@@ -151,8 +205,8 @@ def test_two_modules_fail(tmp_path):
 # Tap rows
 # ------------------------------------------------------------------------------
 
-def test_pair_taps_pass_at_the_pitch():
-    block = placed.read_def(PAIR.with_suffix(".def"))
+def test_pair_taps_pass_at_the_pitch(tmp_path):
+    block = pair_def(tmp_path)
     assert [row.end for row in block.rows] == [48000, 48000]
     assert placed.tap_misses(block, "TAP", TAP_WIDTH, PITCH) == []
 
@@ -208,7 +262,7 @@ def test_missing_files_fail(tmp_path):
 
 def test_cut_def_fails(tmp_path):
     path = tmp_path / "cut.def"
-    path.write_text(PAIR.with_suffix(".def").read_text().split("NETS 4")[0])
+    path.write_text(PAIR_DEF.split("NETS 4")[0])
     with pytest.raises(PlacedError, match="cut off"):
         placed.read_def(path)
 

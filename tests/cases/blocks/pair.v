@@ -1,4 +1,5 @@
-// Written by hand for tests/test_placed.py: two inverters and a tie
+// Written by hand for tests/test_placed.py: two inverters and a tie, the
+// netlist of the DEF held in that file
 module pair (A, Y, LO);
   input  A;
   output Y;
