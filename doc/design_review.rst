@@ -122,7 +122,67 @@ The cases below were found while the cells were drawn and signed off, and each c
      - The kit's TopMetal1 and TopMetal2 straps (2.2 um wide at a pitch of 75.6 um, offset 13.6 um) need a core of at least 53.6 um in each direction. A core of 48 um stopped with PDN-0185.
      - ``blocks/test_row`` has a core of 57.6 by 55.86 um (19 rows of 120 sites) for its 9 cells. A smaller block needs a platform setting for the strap pitch.
 
-3 Listed misses
+3 Cases of the second review
+============================
+
+A second review read the plan and the specification and raised the cases below. Each is entered here in short with its severity, the fix now in the design, and the test or run that covers it, or the row of ``signoff/pending`` that holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Row
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - An adder whose S and CO leave on transmission gates makes a ripple an RC line, about 10 RC over four bits against the 4 RC that four Liberty arcs add up to.
+     - serious
+     - No input pin conducts to an output pin. FA_TG_1 ends in static inverters fed by muxes that pass inverted signals.
+     - Not built yet: ``unbuilt:FA_TG_1``, ``unbuilt:no_input_to_output_test`` and ``unbuilt:study_fa_tg_ripple``.
+   * - S2
+     - One edge that switches two outputs put its whole energy in both arcs, so a power tool counted it twice.
+     - serious
+     - ``seven_carry/characterise.py`` shares an edge's energy among the outputs that switch.
+     - ``tests/test_characterise.py::test_entries_add_up_to_a_second_simulation`` sums the entries of an XOR2_DCVSL_1 edge and of an FA_HYB_1 edge that switches S and CO and compares them with a second ngspice run within 2%, on netlists made from the schematics. The same test on the extracted netlists is ``unbuilt:energy_sharing_test``.
+   * - S3
+     - A 30-minute limit on 8 cores let a CI run take nearly two hours on 2 cores.
+     - serious
+     - The watched budget is CPU time, printed by ``.ci/run``, with 15 minutes on 8 cores and a two-core run timed whenever simulation or flow work is added.
+     - Every ``.ci/run`` prints its wall and CPU time, and the two-core run is timed with ``taskset -c 0,1`` and ``JOBS=2``.
+   * - S4
+     - Averaging sweep power over a doubling search window made the least PDP follow the window steps.
+     - serious
+     - The doubling only finds the settling time, and each point is run again at a period of twice its delay with power averaged over whole periods.
+     - Not built yet: ``unbuilt:study_sweep``, whose row holds the rule.
+   * - S5
+     - Without gate areas in the LEF and a row-height diode, a long input net breaks ``Ant_b`` unseen.
+     - serious
+     - ``seven_carry/lef.py`` writes ANTENNAGATEAREA and ANTENNADIFFAREA from the layout. ANTENNA_1 joins the core wave.
+     - ``tests/test_lef.py::test_antenna_areas_of_inverter`` (0.221 um2 on A of INV_1). The diode is ``unbuilt:ANTENNA_1`` and ``unbuilt:block_antenna``.
+   * - S6
+     - The antenna block could not fail, because the driver's drains count as a diode larger than ``Ant_g``.
+     - serious
+     - A block input port drives the long net, routed once without repair (``Ant.b`` must be reported) and once with it.
+     - Not built yet: ``unbuilt:block_antenna``, whose row holds the rule.
+   * - S7
+     - OpenROAD counts a diode only from ANTENNADIFFAREA, which was written on outputs alone.
+     - serious
+     - ANTENNADIFFAREA on every pin that reaches diffusion, whatever its direction, and ANTENNA_1 of class CORE ANTENNACELL.
+     - ``seven_carry/lef.py`` computes the diffusion area of every signal pin whatever its direction. ANTENNA_1 is ``unbuilt:ANTENNA_1``, whose row holds the rule.
+   * - S8
+     - ``routed`` needs every row cell in the block, and the core-wave block had no ANTENNA_1.
+     - serious
+     - The adders block holds one ANTENNA_1 on an input-port net.
+     - Not built yet: ``unbuilt:block_adders``, whose row holds the rule.
+   * - S9
+     - An adder arc switches one output in some side states and two in others, so one shared table per arc is wrong in one of them.
+     - serious
+     - The adders' internal power is split by ``when`` on the side inputs, and energy is shared only in the states where both outputs switch.
+     - ``tests/test_characterise.py::test_entries_add_up_to_a_second_simulation`` on an FA_HYB_1 edge where S switches alone, on netlists made from the schematics. The extracted FA_HYB_1 is ``unbuilt:energy_sharing_test``.
+
+4 Listed misses
 ===============
 
 The test cases below fail today. Each stays in the suite as a strict expected failure, which does not fail CI, until its cause is fixed.
