@@ -2,7 +2,7 @@
 # Makefile   build and check the seven_carry library
 # ------------------------------------------------------------------------------
 
-CELLS    := INV_1 TAP TIEHILO FILL1 FILL2
+CELLS    := INV_1 TAP TIEHILO FILL1 FILL2 FA_HYB_1
 PYTHON   ?= build/venv/bin/python
 JOBS     ?= $(shell nproc)
 KIT      := $(PDK_ROOT)/ihp-sg13g2

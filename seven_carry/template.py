@@ -35,6 +35,7 @@ CELL_SITES = {
     "TAP": 2,
     "FILL1": 1,
     "FILL2": 2,
+    "FA_HYB_1": 38,
 }
 
 
