@@ -183,12 +183,16 @@ def macro(gds, cdl):
             lines.append("        RECT " + " ".join(_fmt(value) for value in rect) + " ;")
         lines.append("    END")
         lines.append(f"  END {port}")
-    blocked = metal - covered
-    if not blocked.is_empty():
+    # inner Metal2, where a cell needs it, is all obstruction
+    blocked = {"Metal1": metal - covered, "Metal2": _region(layout, cell, layers.METAL2)}
+    if any(not region.is_empty() for region in blocked.values()):
         lines.append("  OBS")
-        lines.append("    LAYER Metal1 ;")
-        for rect in _rects(blocked, dbu):
-            lines.append("      RECT " + " ".join(_fmt(value) for value in rect) + " ;")
+        for layer, region in blocked.items():
+            if region.is_empty():
+                continue
+            lines.append(f"    LAYER {layer} ;")
+            for rect in _rects(region, dbu):
+                lines.append("      RECT " + " ".join(_fmt(value) for value in rect) + " ;")
         lines.append("  END")
     lines.append(f"END {name}")
     return "\n".join(lines) + "\n"

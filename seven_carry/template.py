@@ -36,6 +36,7 @@ CELL_SITES = {
     "FILL1": 1,
     "FILL2": 2,
     "XOR2_DCVSL_1": 17,
+    "FA_HYB_1": 38,
 }
 
 

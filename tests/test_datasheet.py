@@ -17,7 +17,7 @@ from seven_carry.datasheet import DatasheetError, page
 
 from conftest import CASES, REPO
 
-CELLS = ["INV_1", "TAP", "TIEHILO", "FILL1", "FILL2", "XOR2_DCVSL_1"]
+CELLS = ["INV_1", "TAP", "TIEHILO", "FILL1", "FILL2", "XOR2_DCVSL_1", "FA_HYB_1"]
 PAGES = REPO / "doc" / "datasheets"
 LABELS = {"tt": "tt_1p20V_25C", "ss": "ss_1p08V_125C", "ff": "ff_1p32V_m40C"}
 VDD = {"tt": 1.2, "ss": 1.08, "ff": 1.32}

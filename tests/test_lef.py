@@ -258,3 +258,21 @@ def test_cli_refuses_missing_cdl(cell_gds, tmp_path):
     assert result.returncode == 1
     assert len(result.stderr.splitlines()) == 1
     assert str(cdl) in result.stderr
+
+
+def add_metal2(box):
+    def change(layout, cell, label_layer):
+        cell.shapes(layout.layer(*layers.METAL2)).insert(db.Box(*(round(value * 1000) for value in box)))
+    return change
+
+
+def test_inner_metal2_is_obstruction(cell_gds, tmp_path):
+    gds = edited(cell_gds("FILL2"), tmp_path, add_metal2((0.3, 1.2, 0.66, 1.74)))
+    text = lef.macro(gds, cdl_of("FILL2"))
+    obs = text[text.index("  OBS"):]
+    assert "LAYER Metal2 ;" in obs
+    assert "RECT 0.3 1.2 0.66 1.74 ;" in obs.split("LAYER Metal2 ;")[1]
+
+
+def test_no_metal2_no_metal2_obstruction(cell_gds):
+    assert "Metal2" not in lef.macro(cell_gds("INV_1"), cdl_of("INV_1"))
