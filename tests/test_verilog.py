@@ -17,7 +17,7 @@ from seven_carry.verilog import VerilogError, model
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "verilog"
-CELLS = ["INV_1", "TAP", "TIEHILO", "FILL1", "FILL2"]
+CELLS = ["INV_1", "TAP", "TIEHILO", "FILL1", "FILL2", "FA_HYB_1"]
 
 # ------------------------------------------------------------------------------
 # Expected ports and equations
@@ -30,6 +30,7 @@ PORTS = {
     "TAP":     [],
     "FILL1":   [],
     "FILL2":   [],
+    "FA_HYB_1": ["A", "B", "CI", "S", "CO"],
 }
 
 EQUATIONS = {

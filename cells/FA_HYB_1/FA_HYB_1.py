@@ -62,8 +62,10 @@ SUPPLIES = ("VSS", "VDD")
 PINS = [("S", 0.24, 1.47), ("CO", 18.00, 1.47), ("A", 12.72, 1.89), ("B", 14.64, 1.47), ("CI", 1.68, 1.47)]
 LABELS = ("P", "PN", "SN", "CN", "BN", "CIN")
 
-
-# Metal2 is the router's last resort, for crossings that Metal1 and poly cannot make
+# Metal2 is allowed to the router at ten times the cost of Metal1, because
+# Metal1 and poly alone left crossings in the sum multiplexer and the DCVSL
+# stage unresolved at every placement tried, from 22 to 41 sites. The LEF
+# must carry an OBS on Metal2 over these jumpers.
 M2_WIDTH = 0.20
 M2_SPACE = 0.21
 PITCH = 0.17
@@ -96,10 +98,6 @@ def distance(a, b):
 def inside(reg, box):
     probe = region([box])
     return (probe - reg).is_empty()
-
-
-def touches(reg, box):
-    return not (reg & region([box])).is_empty()
 
 
 class Plan:
@@ -167,7 +165,7 @@ class Plan:
 # Cell
 # ------------------------------------------------------------------------------
 
-def draw(strict=True):
+def draw():
     c = RowCell("FA_HYB_1")
     t, r = c.t, c.r
     c.frame()
@@ -281,8 +279,7 @@ def draw(strict=True):
     for net in sorted(nets):
         terminals = gate_terminals.get(net, []) + diffusion_terminals.get(net, []) + pin_terminals.get(net, [])
         router.add_net(net, terminals)
-    draw.router = router
-    router.run(strict=strict)
+    router.run()
 
     # shapes of the routes
     for net, route in sorted(router.routes.items()):
@@ -324,11 +321,6 @@ def draw(strict=True):
             c.box(layers.VIA1, *box)
         for layer, boxes, gap in ((layers.METAL1, metal, r["M1_b"]), (layers.GATPOLY, poly, r["Gat_b"]), (layers.METAL2, metal2, M2_SPACE)):
             shapes = region(boxes).sized(um(gap / 2)).sized(-um(gap / 2))
-            # fill the necks where two squares of one net meet at a corner
-            width = {layers.METAL1: r["M1_a"], layers.GATPOLY: r["Gat_a"], layers.METAL2: M2_WIDTH}[layer]
-            for pair in shapes.width_check(um(width)).each():
-                shapes.insert(pair.bbox())
-            shapes.merge()
             c.cell.shapes(c.layout.layer(*layer)).insert(shapes)
         for box in conts:
             c.box(layers.CONT, *box)
@@ -337,7 +329,7 @@ def draw(strict=True):
         box = pin_boxes[net]
         c.pin(net, *box, at=(x, y))
 
-    # a neck inside one polygon is one net's own, so filling it is safe
+    # a neck inside one polygon is one net's own, so it is filled out to the minimum width
     for layer, width in ((layers.METAL1, r["M1_a"]), (layers.METAL2, M2_WIDTH), (layers.GATPOLY, r["Gat_a"])):
         shapes = c.cell.shapes(c.layout.layer(*layer))
         for pair in db.Region(shapes).merged().width_check(um(width)).each():
