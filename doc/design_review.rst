@@ -24,7 +24,7 @@ The plan was reviewed before any design work, and every finding changed it. The 
      - A sum node of XNOR(PN, CI) already equals S, so the output inverter gave S = 1 at A = B = CI = 0.
      - serious
      - The sum node is SN = XNOR(P, CI) = !S and the output inverter gives S (``cells/FA_HYB_1/FA_HYB_1.cdl``).
-     - Not built yet: ``unbuilt:FA_HYB_1``. Signoff ``logic`` of FA_HYB_1 will cover it.
+     - Signoff ``logic`` of the extracted FA_HYB_1 passes at tt, ss and ff, and ``tests/test_verilog.py`` checks its Verilog against equation (1) over every input vector in Icarus Verilog.
    * - R2
      - Without the cross-coupled PMOS, P and PN of XOR2_DCVSL_1 sat 32% to 41% below VDD while the buffered X and XN stayed within 1% of the rails, so a swing row on X and XN alone passed the fault.
      - serious
@@ -54,7 +54,7 @@ The plan was reviewed before any design work, and every finding changed it. The 
      - With the NMOS band at 0.95 um a gate contact closed both gap tracks.
      - serious
      - The NMOS band ends at 0.91 um, gate contacts sit at 1.05 to 1.21 um, and y = 1.47 is the through track.
-     - ``tests/test_template.py`` recomputes the gap from the rules with a case 5 nm past each limit. Signoff ``drc`` of FA_HYB_1 is not built yet (``unbuilt:FA_HYB_1``).
+     - ``tests/test_template.py`` recomputes the gap from the rules with a case 5 nm past each limit. Signoff ``drc`` of FA_HYB_1 passes, but the cell could not be wired in Metal1 and poly alone (Section 2).
    * - R8
      - A 7 by 7 library at three corners costs about 2 CPU hours of transients.
      - serious
@@ -103,6 +103,12 @@ The cases below were found while the cells were drawn and signed off, and each c
    * - Gate contacts of XOR2_DCVSL_1
      - The template puts gate contacts low in the gap. In the DCVSL network of XOR2_DCVSL_1 every gate has a drain wire rising on both sides 0.255 um away, and the B inverter and the crossing of P and PN need crossings that the gap row cannot hold. A grid search outside the repository found no placement with every contact in the gap row under 14 sites.
      - Three of the eight gate contacts sit in the gap row. The five others sit higher in the gap or in the free PMOS band over the NMOS-only network, and the cell takes 17 sites (23.99 um2 in ``signoff run signoff/seven_carry.toml``). Signoff ``drc``, ``lvs`` and ``abutment`` pass.
+   * - Wiring of FA_HYB_1
+     - The plan wires FA_HYB_1 in Metal1 with gate contacts low in the gap. Placements from 22 to 41 sites were tried with the grid router of ``seven_carry/route.py``, and with Metal1 and poly alone the best runs kept about 30 conflicts in the sum multiplexer and the DCVSL stage.
+     - The cell takes 38 sites (53.626 um2 in ``signoff run signoff/seven_carry.toml``) and uses seven Metal2 jumpers on CIN, CN, P, PN and SN, each under a Metal2 OBS that ``seven_carry/lef.py`` now writes. Placed in the routed test block, its CI pin had no access point (DRT-0073), so ``seven_carry:routed`` stays open.
+   * - MNB of FA_HYB_1
+     - The sizing of ``doc/sizing.rst`` widens MNB to 0.64 um so that the DCVSL fight keeps a headroom of 2 at every corner. With that width the router of FA_HYB_1 found no legal wiring after 150 passes.
+     - MNB of FA_HYB_1 stays at 0.42 um (headroom 1.64 at ss and ff in ``doc/sizing.rst``, against 2 there), while XOR2_DCVSL_1 has 0.64 um. The swing rows of FA_HYB_1 pass at tt, ss and ff and over 30 mismatch samples at tt.
    * - Keeper fault at tt
      - Without the cross-coupled load, PN of the extracted XOR2_DCVSL_1 reaches within 3.9% of VDD at tt, inside its 5% row, because the NMOS that passes the high level drives it close to the rail at that corner.
      - The fault is held to both the P and the PN row at every corner, so it is caught at ss and ff on PN and at all three corners on P.
