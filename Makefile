@@ -17,7 +17,7 @@ $(error PDK_ROOT ($(PDK_ROOT)) holds no ihp-sg13g2)
 endif
 
 CORNERS  := tt_1p20V_25C ss_1p08V_125C ff_1p32V_m40C
-BLOCKS   := test_row
+BLOCKS   := rca4 adders
 
 GDS      := $(CELLS:%=build/gds/%.gds)
 LEF      := $(CELLS:%=build/lef/%.lef) build/lef/seven_carry_site.lef
@@ -32,6 +32,8 @@ CHARACTERISER := seven_carry/characterise.py seven_carry/liberty.py seven_carry/
 
 PLATFORM := build/platform/library.mk
 ROUTED   := $(BLOCKS:%=build/block/%/6_final.gds)
+SCHEMATICS := $(BLOCKS:%=build/schematic/%.cdl)
+SIGNOFF  := seven_carry rca4
 
 .PHONY: all gds lef verilog spiceinit extract lib platform block views datasheets check test signoff clean
 .SECONDEXPANSION:
@@ -45,7 +47,7 @@ spiceinit: build/spice/.spiceinit
 extract: $(EXTRACTED)
 lib: $(LIB)
 platform: $(PLATFORM)
-block: $(ROUTED)
+block: $(ROUTED) $(SCHEMATICS)
 
 # ------------------------------------------------------------------------------
 # Views
@@ -97,6 +99,10 @@ build/block/%/6_final.odb build/block/%/6_final.gds: $(PLATFORM) blocks/$$*/*
 	    OBJECTS_DIR=$(CURDIR)/build/block/$*/objects \
 	    NUM_CORES=$(JOBS)
 
+# A block's schematic for LVS, from its structural Verilog and the cells' CDL
+build/schematic/%.cdl: blocks/$$*/$$*.v $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl) seven_carry/schematic.py seven_carry/placed.py
+	$(PYTHON) -m seven_carry.schematic --verilog $< -o $@
+
 # Copies the built LEF, Liberty and Verilog over the committed ones; run after a change
 # that moves them, since the rebuilt check compares the two
 views: lef verilog lib
@@ -127,9 +133,10 @@ check: test signoff
 test: all block
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
+# Every configuration runs, and the target fails if any of them fails
 signoff: all block
-	signoff run signoff/seven_carry.toml
+	status=0; for name in $(SIGNOFF); do signoff run signoff/$$name.toml || status=1; done; exit $$status
 
 clean:
 	rm -rf build/gds build/lef build/verilog build/spice build/signoff build/extracted build/characterise build/lib \
-	       build/datasheets build/platform build/block
+	       build/datasheets build/platform build/block build/schematic

@@ -34,17 +34,17 @@ The plan was reviewed before any design work, and every finding changed it. The 
      - The routed block of the central wave could not use every row cell.
      - serious
      - The adders block grows by wave and holds XOR2_DCVSL_1, INV_1 and TIEHILO in the central wave.
-     - Signoff ``routed`` passes on ``blocks/test_row``, which uses every row cell drawn today (INV_1, TIEHILO, TAP, FILL1, FILL2). The adders block is not built yet (``unbuilt:block_adders``).
+     - ``blocks/adders`` (RCA4 of FA_HYB_1, four XOR2_DCVSL_1 propagates, nine INV_1 port drivers, TIEHILO, with TAP, FILL1 and FILL2 from the flow) is the block of ``[routed]``, and signoff ``routed`` passes on it in ``signoff run signoff/seven_carry.toml``. ANTENNA_1 joins it when it is drawn (``unbuilt:ANTENNA_1``).
    * - R4
      - The flow buffers ports and resizes or swaps cells, which breaks LVS against the structural netlist.
      - serious
      - Every instance is dont_touch, ports are not buffered and the repair passes are skipped.
-     - ``tests/test_placed.py`` holds the instances and connections of every routed block under ``build/block`` equal to its structural Verilog. LVS of RCA4 is not built yet (``unbuilt:block_rca4``).
+     - ``tests/test_placed.py`` holds the instances and connections of every routed block under ``build/block`` (rca4 and adders) equal to its structural Verilog. ``signoff run signoff/rca4.toml`` passes drc, lvs and pex on the routed RCA4 against a schematic that ``seven_carry/schematic.py`` writes from ``blocks/rca4/rca4.v`` and the cells' CDL.
    * - R5
      - ``tapcell -distance`` at the in-row pitch left row starts more than ``LU_b`` from a substrate tie.
      - serious
      - TAP is tap and endcap, and ``seven_carry/template.py`` derives the distance from ``LU_b``, the tie width and one site.
-     - ``tests/test_template.py`` repeats tapcell's placement for both orientations and the row ends. ``tests/test_placed.py`` checks that every row of each routed block starts and ends with TAP and that no two taps of a row lie more than twice the distance apart. Signoff ``routed`` drc of ``blocks/test_row`` passes with no LU item.
+     - ``tests/test_template.py`` repeats tapcell's placement for both orientations and the row ends. ``tests/test_placed.py`` checks that every row of each routed block starts and ends with TAP and that no two taps of a row lie more than twice the distance apart. Signoff ``routed`` drc of ``blocks/adders`` and signoff ``drc`` of ``blocks/rca4`` pass with no LU item.
    * - R6
      - NWell and pSD ending on the side edges broke ``NW_c`` and ``pSD_c`` for a PMOS at a row end or beside TAP.
      - serious
@@ -69,7 +69,7 @@ The plan was reviewed before any design work, and every finding changed it. The 
      - At low VDD the slowest DCVSL edge never crossed inside a window scaled from 1.2 V.
      - serious
      - The sweep doubles its window a bounded number of times and lists a point that never settles as a miss.
-     - Not built yet: ``unbuilt:study_sweep``.
+     - Not built yet: ``unbuilt:study_sweep``, and ``rca4:spec`` is open until the sweep bench lands.
    * - R11
      - The contacted gate pitch of 0.51 um puts INV_1 on three sites.
      - minor
@@ -79,7 +79,7 @@ The plan was reviewed before any design work, and every finding changed it. The 
      - A routed row without fill breaks ``NW_b`` and the pSD spacing in gaps of two sites or more.
      - serious
      - FILL1 and FILL2 come with the central cells.
-     - Signoff ``drc`` and ``abutment`` of FILL1 and FILL2 pass in CI, and signoff ``routed`` drc of ``blocks/test_row``, filled with FILL1 and FILL2, passes.
+     - Signoff ``drc`` and ``abutment`` of FILL1 and FILL2 pass in CI, and signoff ``routed`` drc of ``blocks/adders``, filled with FILL1 and FILL2, passes.
 
 2 Changes found in real runs
 ============================
@@ -105,7 +105,10 @@ The cases below were found while the cells were drawn and signed off, and each c
      - Three of the eight gate contacts sit in the gap row. The five others sit higher in the gap or in the free PMOS band over the NMOS-only network, and the cell takes 17 sites (23.99 um2 in ``signoff run signoff/seven_carry.toml``). Signoff ``drc``, ``lvs`` and ``abutment`` pass.
    * - Wiring of FA_HYB_1
      - The plan wires FA_HYB_1 in Metal1 with gate contacts low in the gap. Placements from 22 to 41 sites were tried with the grid router of ``seven_carry/route.py``, and with Metal1 and poly alone the best runs kept about 30 conflicts in the sum multiplexer and the DCVSL stage.
-     - The cell takes 38 sites (53.626 um2 in ``signoff run signoff/seven_carry.toml``) and uses seven Metal2 jumpers on CIN, CN, P, PN and SN, each under a Metal2 OBS that ``seven_carry/lef.py`` now writes. Placed in the routed test block, its CI pin had no access point (DRT-0073), so ``seven_carry:routed`` stays open.
+     - The cell takes 38 sites (53.626 um2 in ``signoff run signoff/seven_carry.toml``) and uses seven Metal2 jumpers on CIN, CN, P, PN and SN, each under a Metal2 OBS that ``seven_carry/lef.py`` now writes. Their pin access is the next row.
+   * - Pin access of FA_HYB_1
+     - Placed in a routed block, the CI pin of FA_HYB_1 had no access point in detailed routing (DRT-0073). The only Metal2 track crossing inside the pin, at (1.68, 1.47), lay 0.115 um from a Metal2 jumper of the cell, under ``M2_b`` (0.21 um), so no Via1 could land there.
+     - The cell's router keeps Metal2 nodes out of a zone of 0.50 by 0.72 um on each side of every pin's crossing, room for a via landing grown to the Metal2 minimum area and ``M2_b`` to a jumper. ``tests/test_pin_access.py`` checks every signal pin of every committed LEF for such a crossing, and fails on the LEF before the change. ``make block`` routed ``blocks/rca4`` and ``blocks/adders`` with no DRT violation, and signoff ``routed`` passes on the adders block.
    * - MNB of FA_HYB_1
      - The sizing of ``doc/sizing.rst`` widens MNB to 0.64 um so that the DCVSL fight keeps a headroom of 2 at every corner. With that width the router of FA_HYB_1 found no legal wiring after 150 passes.
      - MNB of FA_HYB_1 stays at 0.42 um (headroom 1.64 at ss and ff in ``doc/sizing.rst``, against 2 there), while XOR2_DCVSL_1 has 0.64 um. The swing rows of FA_HYB_1 pass at tt, ss and ff and over 30 mismatch samples at tt.
@@ -116,7 +119,7 @@ The cases below were found while the cells were drawn and signed off, and each c
      - The plan prunes side states to keep the characterisation inside its budget. Without pruning, ``seven_carry.characterise --cells XOR2_DCVSL_1 FA_HYB_1 --jobs 3`` on the netlists of ``tests/cases/characterise``, which are made from the schematics, took 3011 transients and 194.5 CPU s at tt, ss and ff (XOR2_DCVSL_1 on 7 by 7 points, FA_HYB_1 on 5 by 5), and ``make lib JOBS=3`` took 294 transients and 2.6 CPU s for INV_1, TIEHILO, TAP, FILL1 and FILL2.
      - Every side state is simulated at every point, so each ``when`` group of internal power has its own table. Pruning is left to the core wave, whose CSKIP4_1 has 384 input edges a grid point.
    * - Taps of neighbouring rows
-     - tapcell gives the bottom and top rows half the pitch of the inner rows (19.2 um against 39.36 um). In ``blocks/test_row`` the bottom row's tap at 38.4 um from the row start met the tap of the next row at 39.36 um corner to corner, which left a pSD neck of 0.15 um under ``pSD_a`` (0.31 um). Signoff ``routed`` reported it at (57.12, 20.58). A trial core of 120 um showed the same case between an inner tap 0.96 um before the row end and the endcaps of the rows above and below. Signoff ``abutment`` does not place two TAPs diagonally, so it passed.
+     - tapcell gives the bottom and top rows half the pitch of the inner rows (19.2 um against 39.36 um). In the earlier test block ``test_row`` the bottom row's tap at 38.4 um from the row start met the tap of the next row at 39.36 um corner to corner, which left a pSD neck of 0.15 um under ``pSD_a`` (0.31 um). Signoff ``routed`` reported it at (57.12, 20.58). A trial core of 120 um showed the same case between an inner tap 0.96 um before the row end and the endcaps of the rows above and below. Signoff ``abutment`` does not place two TAPs diagonally, so it passed.
      - ``platform/tapcell.tcl`` moves a tap of the bottom or top row that lies one or two sites from an inner tap of the next row onto that tap's x, where the two abut as the endcaps of every row do, and moves any other such tap left, which keeps its row's pitch, until it is aligned with or clear of every tap of the next rows. ``make block`` and ``signoff run signoff/seven_carry.toml --only routed`` then pass, and so did trial cores of 57.6 by 58.8 um and 120 by 58.8 um.
    * - Repair without a buffer
      - The floorplan's timing repair, the resize step's design repair and clock tree synthesis stop with RSZ-0022 and RSZ-0110 when the library holds no buffer that they may use, and OpenROAD-flow-scripts has no switch that skips the first two.
@@ -126,7 +129,7 @@ The cases below were found while the cells were drawn and signed off, and each c
      - ``platform/dont_touch.tcl`` joins the supply pins before it marks the instances dont_touch.
    * - Room for the straps
      - The kit's TopMetal1 and TopMetal2 straps (2.2 um wide at a pitch of 75.6 um, offset 13.6 um) need a core of at least 53.6 um in each direction. A core of 48 um stopped with PDN-0185.
-     - ``blocks/test_row`` has a core of 57.6 by 55.86 um (19 rows of 120 sites) for its 9 cells. A smaller block needs a platform setting for the strap pitch.
+     - ``blocks/rca4`` and ``blocks/adders`` have a core of 57.6 by 55.86 um (19 rows of 120 sites), as had the earlier platform test block ``test_row``, which the adders block replaced. A smaller block needs a platform setting for the strap pitch.
 
 3 Cases of the second review
 ============================

@@ -48,6 +48,8 @@ class Netlist:
     top: str
     masters: dict
     nets: dict
+    ports: list = dataclasses.field(default_factory=list)  # in the module header's order
+    pins: dict = dataclasses.field(default_factory=dict)  # instance: {pin: net}
 
 
 def plain(name):
@@ -142,9 +144,10 @@ def read_verilog(path):
     if len(modules) != 1:
         raise PlacedError(f"{path} must hold exactly one module, and holds {len(modules)}")
     top, ports, body = modules[0]
-    ports = {plain(port.strip()) for port in ports.split(",") if port.strip()}
+    order = [plain(port.strip()) for port in ports.split(",") if port.strip()]
+    ports = set(order)
 
-    masters, nets = {}, {}
+    masters, nets, connections_of = {}, {}, {}
     for statement in (part.strip() for part in body.split(";")):
         if not statement or statement.split()[0] in DECLARATIONS:
             continue
@@ -158,16 +161,20 @@ def read_verilog(path):
         if name in masters:
             raise PlacedError(f"{path}: instance {name} is declared twice")
         masters[name] = master
+        connections_of[name] = {}
         for pin, net in pins:
             if net:
                 net = plain(re.sub(r"\s+", "", net))
+                if plain(pin) in connections_of[name]:
+                    raise PlacedError(f"{path}: instance {name} connects pin {plain(pin)} twice")
                 nets.setdefault(net, set()).add((name, plain(pin)))
+                connections_of[name][plain(pin)] = net
     for net in nets:
         if net in ports:
             nets[net].add(("PIN", net))
     if not masters:
         raise PlacedError(f"{path} has no cell instance")
-    return Netlist(plain(top), masters, nets)
+    return Netlist(plain(top), masters, nets, order, connections_of)
 
 
 # ------------------------------------------------------------------------------

@@ -110,7 +110,7 @@ def routed(tmp_path_factory):
 
 
 def test_blocks_are_found():
-    assert "test_row" in BLOCKS
+    assert {"rca4", "adders"} <= set(BLOCKS)
 
 
 @pytest.mark.parametrize("name", BLOCKS)

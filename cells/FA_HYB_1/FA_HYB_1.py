@@ -68,6 +68,11 @@ LABELS = ("P", "PN", "SN", "CN", "BN", "CIN")
 # must carry an OBS on Metal2 over these jumpers.
 M2_WIDTH = 0.20
 M2_SPACE = 0.21
+
+# Metal2 clear zone around a pin's access point: a 0.29 um via landing, the
+# block router's minimum-area patch (0.72 um long) and M2_SPACE to a jumper
+PIN_CLEAR_X = 0.50
+PIN_CLEAR_Y = 0.72
 PITCH = 0.17
 X0 = 0.17
 Y0 = 0.19
@@ -197,6 +202,15 @@ def draw():
             m2_edge = M2_WIDTH / 2 + M2_SPACE / 2
             g.valid[METAL2][k] = m2_edge - 1e-6 <= y <= t.row_height - m2_edge + 1e-6 and m2_edge - 1e-6 <= x <= c.width - m2_edge + 1e-6
             g.via1_ok[k] = metal and g.valid[METAL2][k]
+
+    # Metal2 kept clear around each pin's access point, so the block router can
+    # drop a Via1 there and grow its landing to the Metal2 minimum area
+    for k in range(g.size):
+        i, j = g.coords(k)
+        for _, x, y in PINS:
+            if abs(g.x(i) - x) < PIN_CLEAR_X - 1e-6 and abs(g.y(j) - y) < PIN_CLEAR_Y - 1e-6:
+                g.valid[METAL2][k] = False
+                g.via1_ok[k] = False
 
     for i in range(nx):
         for j in range(ROWS):
