@@ -32,8 +32,9 @@ CHARACTERISER := seven_carry/characterise.py seven_carry/liberty.py seven_carry/
 
 PLATFORM := build/platform/library.mk
 ROUTED   := $(BLOCKS:%=build/block/%/6_final.gds)
+DENSITY_BLOCK ?= test_row
 
-.PHONY: all gds lef verilog spiceinit extract lib platform block views datasheets check test signoff clean
+.PHONY: all gds lef verilog spiceinit extract lib platform block density views datasheets check test signoff clean
 .SECONDEXPANSION:
 
 all: gds lef verilog spiceinit datasheets
@@ -51,7 +52,8 @@ block: $(ROUTED)
 # Views
 # ------------------------------------------------------------------------------
 
-build/gds/%.gds: cells/$$*/$$*.py seven_carry/*.py seven_carry/pcells/*.py
+# density.py only reads the density deck's output, so an edit to it redraws no cell
+build/gds/%.gds: cells/$$*/$$*.py $(filter-out seven_carry/density.py,$(wildcard seven_carry/*.py)) seven_carry/pcells/*.py
 	$(PYTHON) $< $@
 
 build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl seven_carry/lef.py
@@ -97,6 +99,11 @@ build/block/%/6_final.odb build/block/%/6_final.gds: $(PLATFORM) blocks/$$*/*
 	    OBJECTS_DIR=$(CURDIR)/build/block/$*/objects \
 	    NUM_CORES=$(JOBS)
 
+# The kit's density deck on the merged GDS of one routed block; unmet rules are
+# reported in doc/results/density.rst and do not stop the build
+density: build/block/$(DENSITY_BLOCK)/6_final.gds seven_carry/density.py
+	$(PYTHON) -m seven_carry.density --block $(DENSITY_BLOCK) --threads $(JOBS)
+
 # Copies the built LEF, Liberty and Verilog over the committed ones; run after a change
 # that moves them, since the rebuilt check compares the two
 views: lef verilog lib
@@ -132,4 +139,4 @@ signoff: all block
 
 clean:
 	rm -rf build/gds build/lef build/verilog build/spice build/signoff build/extracted build/characterise build/lib \
-	       build/datasheets build/platform build/block
+	       build/datasheets build/platform build/block build/density

@@ -45,6 +45,12 @@ The blocks of `blocks/` are placed and routed with
 
 which assembles the flow platform under `build/platform` from `platform/`, the kit's technology LEF and KLayout files, and the library's LEF, Liberty and GDS, and then runs OpenROAD-flow-scripts on each block into its own run folder `build/block/NAME`, ending in `6_final.odb` and `6_final.gds`. The flow uses `JOBS` threads. The platform holds every netlist as written: instances are dont_touch from the floorplan on, ports are not buffered, and the repair passes and clock tree synthesis are skipped.
 
+The density rules of the kit are run on the merged GDS of one routed block, `DENSITY_BLOCK` (`test_row` unless set), by
+
+    make density
+
+which keeps the deck's log and marker database in `build/density` and writes `doc/results/density.rst`. Unmet rules are listed in that report and do not stop the build, while a deck that cannot run or an output that cannot be read does.
+
 The tests and the sign-off are run with
 
     make check
@@ -57,13 +63,13 @@ The source tree is laid out as below.
 
 | Folder | Contents |
 |--------|----------|
-| `seven_carry/` | row template, rule reader, layer table, PCells, layout helpers, LEF and Verilog writers, spiceinit, characteriser, Liberty writer and reader, datasheet writer, platform assembly, checks of placed blocks |
+| `seven_carry/` | row template, rule reader, layer table, PCells, layout helpers, LEF and Verilog writers, spiceinit, characteriser, Liberty writer and reader, datasheet writer, platform assembly, checks of placed blocks, density deck runner |
 | `cells/CELL/` | hand-written schematic `CELL.cdl`, layout script `CELL.py`, generated Verilog `CELL.v` with specify |
 | `lef/` | generated LEF of each cell and of the site |
 | `platform/` | OpenROAD-flow-scripts platform of the 2.94 um row: settings, tracks, taps, supply grid and the hooks that keep netlists fixed |
 | `blocks/NAME/` | structural Verilog, SDC and flow settings of each block |
 | `signoff/` | sign-off configuration, the locked limits file, the pending list |
-| `doc/` | design review table, generated datasheets and design notes |
+| `doc/` | design review table, generated datasheets, the density report and design notes |
 | `tests/` | pytest files with their cases |
 
 The locked limits file `signoff/seven_carry.limits.toml` is the specification's part of the configuration and is never edited here.
