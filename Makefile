@@ -34,8 +34,9 @@ PLATFORM := build/platform/library.mk
 ROUTED   := $(BLOCKS:%=build/block/%/6_final.gds)
 SCHEMATICS := $(BLOCKS:%=build/schematic/%.cdl)
 SIGNOFF  := seven_carry rca4
+DENSITY_BLOCK ?= adders
 
-.PHONY: all gds lef verilog spiceinit extract lib platform block views datasheets check test signoff clean
+.PHONY: all gds lef verilog spiceinit extract lib platform block density views datasheets check test signoff clean
 .SECONDEXPANSION:
 
 all: gds lef verilog spiceinit datasheets
@@ -53,7 +54,10 @@ block: $(ROUTED) $(SCHEMATICS)
 # Views
 # ------------------------------------------------------------------------------
 
-build/gds/%.gds: cells/$$*/$$*.py seven_carry/*.py seven_carry/pcells/*.py
+DRAWING  := seven_carry/layout.py seven_carry/template.py seven_carry/rules.py seven_carry/layers.py \
+            seven_carry/route.py seven_carry/pcells/*.py
+
+build/gds/%.gds: cells/$$*/$$*.py $(DRAWING)
 	$(PYTHON) $< $@
 
 build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl seven_carry/lef.py
@@ -103,6 +107,11 @@ build/block/%/6_final.odb build/block/%/6_final.gds: $(PLATFORM) blocks/$$*/*
 build/schematic/%.cdl: blocks/$$*/$$*.v $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl) seven_carry/schematic.py seven_carry/placed.py
 	$(PYTHON) -m seven_carry.schematic --verilog $< -o $@
 
+# The kit's density deck on the merged GDS of one routed block; unmet rules are
+# reported in doc/results/density.rst and do not stop the build
+density: build/block/$(DENSITY_BLOCK)/6_final.gds seven_carry/density.py
+	$(PYTHON) -m seven_carry.density --block $(DENSITY_BLOCK) --threads $(JOBS)
+
 # Copies the built LEF, Liberty and Verilog over the committed ones; run after a change
 # that moves them, since the rebuilt check compares the two
 views: lef verilog lib
@@ -139,4 +148,4 @@ signoff: all block
 
 clean:
 	rm -rf build/gds build/lef build/verilog build/spice build/signoff build/extracted build/characterise build/lib \
-	       build/datasheets build/platform build/block build/schematic
+	       build/datasheets build/platform build/block build/schematic build/density
