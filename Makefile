@@ -94,6 +94,7 @@ $(PLATFORM): $(GDS) $(LIB) lef/*.lef platform/* seven_carry/platform.py seven_ca
 # reports and objects of that run only
 build/block/%/6_final.odb build/block/%/6_final.gds: $(PLATFORM) blocks/$$*/*
 	rm -rf build/block/$*
+	start=$$(date +%s); \
 	$(MAKE) -f $(FLOW_HOME)/Makefile finish \
 	    DESIGN_CONFIG=$(CURDIR)/blocks/$*/config.mk \
 	    PLATFORM_DIR=$(CURDIR)/build/platform \
@@ -101,7 +102,11 @@ build/block/%/6_final.odb build/block/%/6_final.gds: $(PLATFORM) blocks/$$*/*
 	    LOG_DIR=$(CURDIR)/build/block/$*/logs \
 	    REPORTS_DIR=$(CURDIR)/build/block/$*/reports \
 	    OBJECTS_DIR=$(CURDIR)/build/block/$*/objects \
-	    NUM_CORES=$(JOBS)
+	    NUM_CORES=$(JOBS) || exit 1; \
+	times > build/block/$*/times.txt; \
+	tail -1 build/block/$*/times.txt | awk -v block=$* -v wall=$$(( $$(date +%s) - start )) -v jobs=$(JOBS) \
+	    '{ gsub(/[ms]/, " "); printf "flow %s: %d s wall, %.0f s cpu, %d jobs\n", block, wall, $$1 * 60 + $$2 + $$3 * 60 + $$4, jobs }' \
+	    | tee build/block/$*/flow_time.txt
 
 # A block's schematic for LVS, from its structural Verilog and the cells' CDL
 build/schematic/%.cdl: blocks/$$*/$$*.v $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl) seven_carry/schematic.py seven_carry/placed.py
