@@ -91,7 +91,8 @@ $(PLATFORM): $(GDS) $(LIB) lef/*.lef platform/* seven_carry/platform.py seven_ca
 	$(PYTHON) -m seven_carry.platform --cells $(CELLS) -o build/platform
 
 # Each run starts in an empty folder, which holds the flow's results, logs,
-# reports and objects of that run only
+# reports and objects of that run only. Its wall and CPU time go to
+# flow_time.txt; times runs in the recipe's own shell, the flow's parent.
 build/block/%/6_final.odb build/block/%/6_final.gds: $(PLATFORM) blocks/$$*/*
 	rm -rf build/block/$*
 	start=$$(date +%s); \
