@@ -27,6 +27,7 @@ LIB      := $(CORNERS:%=build/lib/seven_carry_%.lib)
 TT_LIB   := build/lib/seven_carry_tt_1p20V_25C.lib
 DATASHEETS := $(CELLS:%=doc/datasheets/%.rst)
 PICTURES := $(CELLS:%=build/datasheets/%.png)
+VALUES   := build/signoff/seven_carry/spec/values.csv
 CHARACTERISER := seven_carry/characterise.py seven_carry/liberty.py seven_carry/measure.py \
                  seven_carry/logic.py seven_carry/functions.py seven_carry/spiceinit.py
 
@@ -36,7 +37,7 @@ ROUTED   := $(BLOCKS:%=build/block/%/6_final.gds)
 .PHONY: all gds lef verilog spiceinit extract lib platform block views datasheets check test signoff clean
 .SECONDEXPANSION:
 
-all: gds lef verilog spiceinit datasheets
+all: gds lef verilog spiceinit
 
 gds: $(GDS)
 lef: $(LEF)
@@ -109,10 +110,18 @@ views: lef verilog lib
 # Datasheets
 # ------------------------------------------------------------------------------
 
+# The pages hold the spec figures of the last signoff run, so they are written
+# after make signoff and never by make all
 datasheets: $(DATASHEETS) $(PICTURES)
 
-doc/datasheets/%.rst: $(LIB) build/lef/%.lef cells/$$*/$$*.cdl seven_carry/datasheet.py seven_carry/tables.py \
-                      seven_carry/functions.py
+ifneq ($(filter datasheets doc/datasheets/%,$(MAKECMDGOALS)),)
+ifeq ($(wildcard $(VALUES)),)
+$(error $(VALUES) is missing; run make signoff before make datasheets)
+endif
+endif
+
+doc/datasheets/%.rst: $(LIB) build/lef/%.lef cells/$$*/$$*.cdl $(VALUES) signoff/seven_carry.toml \
+                      seven_carry/datasheet.py seven_carry/tables.py seven_carry/functions.py
 	$(PYTHON) -m seven_carry.datasheet --cell $* -o $@
 
 build/datasheets/%.png: build/gds/%.gds build/lef/%.lef seven_carry/datasheet.py
@@ -122,13 +131,17 @@ build/datasheets/%.png: build/gds/%.gds build/lef/%.lef seven_carry/datasheet.py
 # Checks
 # ------------------------------------------------------------------------------
 
-check: test signoff
+# Sequential, since the tests read the pages that the signoff run feeds
+check:
+	$(MAKE) signoff
+	$(MAKE) datasheets
+	$(MAKE) test
 
 test: all block
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 signoff: all block
-	signoff run signoff/seven_carry.toml
+	signoff run signoff/seven_carry.toml -j $(JOBS)
 
 clean:
 	rm -rf build/gds build/lef build/verilog build/spice build/signoff build/extracted build/characterise build/lib \

@@ -3,10 +3,13 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import csv
+import json
 import math
 import os
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 from . import characterise, tables
@@ -24,6 +27,10 @@ CDL      = "cells/{cell}/{cell}.cdl"
 NETLIST  = "build/extracted/{cell}.spice"
 PICTURE  = "build/datasheets/{cell}.png"
 PAGES    = "doc/datasheets"
+CONFIG   = "signoff/seven_carry.toml"
+VALUES   = "build/signoff/seven_carry/spec/values.csv"
+REPORT   = "build/signoff/seven_carry/report.json"
+SIGNOFF  = "signoff run signoff/seven_carry.toml"
 LAYER_PROPERTIES = "libs.tech/klayout/tech/sg13g2.lyp"
 PICTURE_HEIGHT   = 600      # pixels
 
@@ -88,6 +95,7 @@ class Sources:
             _, self.ports, _ = pininfo(cdl)
         except LefError as error:
             raise DatasheetError(str(error)) from None
+        self.version, self.spec = specification(cell, [corner.name for corner in self.corners], root)
 
     @property
     def typical(self):
@@ -107,6 +115,98 @@ def devices(cell, root):
         return characterise.read_cell(cell, root).devices
     except CharacteriseError as error:
         raise DatasheetError(str(error)) from None
+
+
+# ------------------------------------------------------------------------------
+# Specification rows
+# ------------------------------------------------------------------------------
+
+VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
+UNREAD_KEYS   = ("at", "statistic")
+
+
+def names_cell(about, cell):
+    return re.search(rf"(?<!\w){re.escape(cell)}(?!\w)", about or "") is not None
+
+
+def worst(values, row):
+    """The value of least margin to the row's limits: the greatest under a max, the least over a min."""
+    low, high = row.get("min"), row.get("max")
+    if low is None and high is None:
+        raise DatasheetError(f"{CONFIG}: spec row {row['name']} has neither min nor max")
+
+    def margin(value):
+        return min(value - low if low is not None else math.inf, high - value if high is not None else math.inf)
+
+    return min(values, key=margin)
+
+
+def limit(row):
+    low, high = row.get("min"), row.get("max")
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g}"
+    return f"at most {high:g}" if high is not None else f"at least {low:g}"
+
+
+def read_values(path):
+    """{row: [(corner, sample or None, value, unit, netlist)]} of signoff's values table."""
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing; run make signoff")
+    found = {}
+    with open(path, newline="") as stream:
+        reader = csv.reader(stream)
+        if next(reader, None) != VALUE_COLUMNS:
+            raise DatasheetError(f"{path} does not begin with the columns {','.join(VALUE_COLUMNS)}")
+        for number, fields in enumerate(reader, 2):
+            where = re.fullmatch(r"(\S+)(?: sample (\d+))?", fields[1]) if len(fields) == len(VALUE_COLUMNS) else None
+            try:
+                value = float(fields[2]) if where else math.nan
+            except ValueError:
+                value = math.nan
+            if not math.isfinite(value):
+                raise DatasheetError(f"{path}, line {number}: '{','.join(fields)}' is not a row, corner, number, unit and netlist")
+            sample = int(where.group(2)) if where.group(2) else None
+            found.setdefault(fields[0], []).append((where.group(1), sample, value, fields[3], fields[4]))
+    return found
+
+
+def specification(cell, corner_names, root="."):
+    """(signoff version, [(row, {corner: worst value})]) of the spec rows whose about names cell."""
+    root = Path(root)
+    values = read_values(root / VALUES)
+    report = root / REPORT
+    try:
+        version = json.loads(report.read_text())["version"]
+    except (OSError, ValueError, KeyError, TypeError):
+        raise DatasheetError(f"{report} gives no signoff version; run make signoff") from None
+    try:
+        rows = tomllib.loads((root / CONFIG).read_text()).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise DatasheetError(f"{root / CONFIG} cannot be read: {error}") from None
+
+    found = []
+    for row in rows:
+        if not names_cell(row.get("about"), cell):
+            continue
+        name = row["name"]
+        unread = [key for key in UNREAD_KEYS if key in row]
+        if unread:
+            raise DatasheetError(f"{CONFIG}: spec row {name} uses {', '.join(unread)}, which the datasheet does not give")
+        samples = row.get("samples", 0)
+        expected = row.get("corners", corner_names[:1] if samples else corner_names)
+        worst_of = {}
+        for corner in expected:
+            taken = [entry for entry in values.get(name, []) if entry[0] == corner]
+            if len(taken) != max(samples, 1) or any((sample is None) == bool(samples) for _, sample, *_ in taken):
+                raise DatasheetError(f"{VALUES} holds {len(taken)} values of row {name} at {corner}, "
+                                     f"not {max(samples, 1)}{' samples' if samples else ''}; run make signoff")
+            for _, _, _, unit, netlist in taken:
+                if unit != row.get("unit", unit) or netlist != "layout":
+                    raise DatasheetError(f"{VALUES}: row {name} at {corner} is in '{unit}' on the {netlist} netlist, "
+                                         f"not in '{row.get('unit')}' on the layout")
+            worst_of[corner] = worst([value for _, _, value, _, _ in taken], row)
+        found.append((row, worst_of))
+    return version, found
 
 
 # ------------------------------------------------------------------------------
@@ -149,6 +249,23 @@ def joined(sources, reader, heads):
         raise DatasheetError(f"{sources.cell}: the tables lie on more than one grid, so no one point serves every table")
     point, slew, load = points.pop() if points else (None, None, None)
     return keys, rows, point, slew, load
+
+
+def slowest(library, arcs, heads=("cell_rise", "cell_fall")):
+    """(s, arc, head) of the slowest delay at SLEW_POINT and LOAD_POINT, interpolated; the first in file order on a tie."""
+    found = None
+    for arc in arcs:
+        for head in heads:
+            where = f"{library.path.name}: {arc.related} to {arc.pin}" + (f" when {arc.when}" if arc.when else "")
+            if head not in arc.tables:
+                raise DatasheetError(f"{where} has no {head}")
+            try:
+                value = tables.interpolate(arc.tables[head], tables.SLEW_POINT, tables.LOAD_POINT, where) * library.time
+            except TableError as error:
+                raise DatasheetError(str(error)) from None
+            if found is None or value > found[0]:
+                found = (value, arc, head)
+    return found
 
 
 # ------------------------------------------------------------------------------
@@ -231,16 +348,41 @@ def _layout(sources):
             f".. image:: {os.path.relpath(PICTURE.format(cell=cell), PAGES)}", f"   :alt: layout of {cell}", ""]
 
 
+FALLING_OR_RISING = {"cell_rise": "rising", "cell_fall": "falling"}
+
+
+def _arc_name(arc):
+    return f"{arc.related} to {arc.pin}"
+
+
+def _slowest(sources):
+    name, library = sources.typical, sources.libraries[sources.typical]
+    arcs = sources.each(tables.timing)[name]
+    value, arc, head = slowest(library, arcs)
+    edges = []
+    for edge, edge_head in (("rise", "cell_rise"), ("fall", "cell_fall")):
+        edge_value, edge_arc, _ = slowest(library, arcs, (edge_head,))
+        edges.append([edge, figure(edge_value / 1e-12), _arc_name(edge_arc), edge_arc.when or "any"])
+    when = f", when {arc.when}" if arc.when else ""
+    return [f"At {name} ({library.vdd:g} V, {library.temperature:g} C), {tables.SLEW_POINT / 1e-12:g} ps input slew "
+            f"and {tables.LOAD_POINT / 1e-15:g} fF load, the slowest delay of {sources.cell} is "
+            f"{figure(value / 1e-12)} ps, on the arc {_arc_name(arc)} with {arc.pin} {FALLING_OR_RISING[head]}{when}. "
+            f"Delays are measured at 50% of the swing, and rise and fall name the output edge. These figures are "
+            f"interpolated bilinearly in the {name} Liberty of {run_of(sources.cell)}, and each is the slowest over "
+            f"every arc and side state. The slowest delay of each output edge is given below.", "",
+            table(["Edge", "Delay (ps)", "Arc", "When"], edges)]
+
+
 def _timing(sources):
     keys, rows, point, slew, load = joined(sources, tables.timing, ("cell_rise", "cell_fall", "rise_transition", "fall_transition"))
     if not keys:
         return [f"{sources.cell} has no timing arc.", ""]
     conditions = ", ".join(f"{name} ({library.vdd:g} V, {library.temperature:g} C)"
                            for name, library in sources.libraries.items())
-    lines = [f"Every figure of this section and the next is taken from the Liberty of {run_of(sources.cell)} "
-             f"at {slew / 1e-12:.6g} ps input slew and {load / 1e-15:.6g} fF load, the grid point nearest "
-             f"{tables.SLEW_POINT / 1e-12:g} ps and {tables.LOAD_POINT / 1e-15:g} fF, at the corners {conditions}. "
-             f"Delays are measured at 50% of the swing, and rise and fall name the output edge.", ""]
+    lines = _slowest(sources)
+    lines += [f"The tables below and in the next section are taken from the Liberty of {run_of(sources.cell)} "
+              f"at {slew / 1e-12:.6g} ps input slew and {load / 1e-15:.6g} fF load, the grid point nearest "
+              f"{tables.SLEW_POINT / 1e-12:g} ps and {tables.LOAD_POINT / 1e-15:g} fF, at the corners {conditions}.", ""]
     for title, heads in (("delays", ("cell_rise", "cell_fall")), ("20% to 80% output slews", ("rise_transition", "fall_transition"))):
         body = _arc_rows(sources, keys, rows, point, heads, lambda library: library.time / 1e-12)
         lines += [f"The {title} are given below in ps.", "", table(_edge_columns(sources), body)]
@@ -277,19 +419,39 @@ def _leakage(sources, root):
             table(["State"] + [corner.name for corner in sources.corners], body)]
 
 
+def _specification(sources):
+    cell = sources.cell
+    if not sources.spec:
+        return [f"No row of the specification in {CONFIG} names {cell}.", ""]
+    names = [corner.name for corner in sources.corners]
+    body = [[row["name"], row.get("about", ""), limit(row), row.get("unit", "")]
+            + [figure(worst_of[name]) if name in worst_of else "-" for name in names]
+            for row, worst_of in sources.spec]
+    lines = [f"The rows of the specification in {CONFIG} that name {cell} are given below with the worst value at "
+             f"each corner, measured on the extracted netlist. The values are those of the run ``{SIGNOFF}`` "
+             f"(signoff {sources.version}), read from {VALUES}."]
+    sampled = [(row, worst_of) for row, worst_of in sources.spec if row.get("samples")]
+    if sampled:
+        counts = " or ".join(map(str, sorted({row["samples"] for row, _ in sampled})))
+        places = ", ".join(name for name in names if any(name in worst_of for _, worst_of in sampled))
+        lines[-1] += f" A row with mismatch gives the worst of its {counts} samples at {places}."
+    return lines + ["", table(["Row", "Figure", "Limit", "Unit"] + names, body)]
+
+
 def page(cell, root="."):
     """The RST text of one datasheet."""
     sources = Sources(cell, root)
     libraries = ", ".join(Path(path).name for path in sources.files.values())
     sites = round(sources.width / SITE_WIDTH)
     lines = [".. " + "-" * 78, f".. {cell}.rst   datasheet of {cell}", ".. " + "-" * 78,
-             f".. Generated by seven_carry/datasheet.py from {libraries}, {cell}.lef and {cell}.cdl; do not edit.", "",
+             f".. Generated by seven_carry/datasheet.py from {libraries}, {cell}.lef, {cell}.cdl and signoff's "
+             f"values.csv; do not edit.", "",
              "=" * len(cell), cell, "=" * len(cell), "",
              f"{cell} is {DESCRIPTIONS[cell]}. It is {sites} site{'s' if sites != 1 else ''} wide on the "
              f"{ROW_HEIGHT:g} um row of seven_carry.", ""]
     sections = [("Function", _function(sources)), ("Pins", _pins(sources)), ("Area", _area(sources)),
                 ("Layout", _layout(sources)), ("Timing", _timing(sources)), ("Energy", _energy(sources)),
-                ("Leakage", _leakage(sources, root))]
+                ("Leakage", _leakage(sources, root)), ("Specification", _specification(sources))]
     for number, (title, body) in enumerate(sections, 1):
         lines += heading(f"{number} {title}") + body
     return "\n".join(lines).rstrip("\n") + "\n"

@@ -10,12 +10,13 @@ import numpy as np
 import sympy
 from liberty.parser import LibertyParserError, parse_liberty
 
-# Grid point of the specify delays and the datasheet tables
+# Point of the specify delays and the datasheet figures
 SLEW_POINT = 100e-12    # s
 LOAD_POINT = 10e-15     # F
 
 SLEW_VARIABLES = ("input_net_transition", "input_transition_time")
 LOAD_VARIABLES = ("total_output_net_capacitance",)
+AXIS_UNITS = {"slew": (1e-12, "ps"), "load": (1e-15, "fF")}
 PREFIXES = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
@@ -162,6 +163,32 @@ def nearest(axis, target):
 def point(found):
     """(slew index, load index) of the grid point nearest SLEW_POINT and LOAD_POINT."""
     return nearest(found.slews, SLEW_POINT), nearest(found.loads, LOAD_POINT)
+
+
+def _interval(axis, target, name, where):
+    """(lower index, share of the way to the next index) of target on axis."""
+    if len(axis) < 2:
+        raise TableError(f"{where} has a single {name} index, so it cannot be interpolated")
+    # Axes in library units scaled to seconds and farads carry rounding, so a
+    # target that equals an end value within that rounding is taken as inside
+    tolerance = 1e-9 * (axis[-1] - axis[0])
+    if not axis[0] - tolerance <= target <= axis[-1] + tolerance:
+        scale, unit = AXIS_UNITS[name]
+        raise TableError(f"{where}: {name} {target / scale:.6g} {unit} lies outside the table, "
+                         f"from {axis[0] / scale:.6g} to {axis[-1] / scale:.6g} {unit}")
+    target = min(max(target, axis[0]), axis[-1])
+    index = min(int(np.searchsorted(axis, target, side="right")) - 1, len(axis) - 2)
+    return index, (target - axis[index]) / (axis[index + 1] - axis[index])
+
+
+def interpolate(found, slew, load, where=""):
+    """Bilinear value of a table at slew (s) and load (F), in library units; a point outside fails."""
+    where = f"{where} {found.kind}".strip()
+    row, slew_share = _interval(found.slews, slew, "slew", where)
+    column, load_share = _interval(found.loads, load, "load", where)
+    square = found.values[row:row + 2, column:column + 2]
+    return float((1 - slew_share) * (1 - load_share) * square[0, 0] + (1 - slew_share) * load_share * square[0, 1]
+                 + slew_share * (1 - load_share) * square[1, 0] + slew_share * load_share * square[1, 1])
 
 
 # ------------------------------------------------------------------------------

@@ -2,6 +2,8 @@
 # test_datasheet.py   datasheet pages, layout pictures and a hand check
 # ------------------------------------------------------------------------------
 
+import dataclasses
+import os
 import re
 import shutil
 import struct
@@ -86,7 +88,10 @@ def written(tmp_path):
     for corner in LABELS:
         liberty.write(tmp_path / datasheet.LIBERTY.format(label=LABELS[corner]), corner_library(corner))
     for source, target in ((REPO / "lef" / "INV_1.lef", datasheet.LEF), (CASES / "datasheet" / "INV_1.spice", datasheet.NETLIST),
-                           (REPO / "cells" / "INV_1" / "INV_1.cdl", datasheet.CDL)):
+                           (REPO / "cells" / "INV_1" / "INV_1.cdl", datasheet.CDL),
+                           (CASES / "datasheet" / "seven_carry.toml", datasheet.CONFIG),
+                           (CASES / "datasheet" / "values.csv", datasheet.VALUES),
+                           (CASES / "datasheet" / "report.json", datasheet.REPORT)):
         (tmp_path / target.format(cell="INV_1")).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(source, tmp_path / target.format(cell="INV_1"))
     return tmp_path
@@ -98,8 +103,9 @@ def test_written_case_gives_the_named_entries(written):
     assert "at 70 ps input slew and 12 fF load, the grid point nearest 100 ps and 10 fF" in text
     assert "tt (1.2 V, 25 C), ss (1.08 V, 125 C), ff (1.32 V, -40 C)" in text
     # entry [1][1] is 10 + 1 + base at tt, 100 more at ss and 200 more at ff
-    assert section(text, 5).count("A to Y") == 2
-    delays, slews = [table_rows(part) for part in section(text, 5).split("output slews")]
+    grid_tables = section(text, 5).split("The tables below")[1]
+    assert grid_tables.count("A to Y") == 2
+    delays, slews = [table_rows(part) for part in grid_tables.split("output slews")]
     assert delays["A to Y"] == ["A to Y", "any", "12.0", "14.0", "112", "114", "212", "214"]
     assert slews["A to Y"] == ["A to Y", "any", "13.0", "15.0", "113", "115", "213", "215"]
     assert table_rows(section(text, 6))["A to Y"] == ["A to Y", "any", "16.0", "17.0", "116", "117", "216", "217"]
@@ -109,14 +115,153 @@ def test_written_case_gives_the_named_entries(written):
     assert "1.44 x 2.94 = 4.2336 um2" in text
 
 
+def test_slowest_delay_is_interpolated(written):
+    # At 100 ps and 10 fF the written tt rise table lies 0.375 of the way from 70 to
+    # 150 ps and 0.8 of the way from 2 to 12 fF, so its entries 11, 12, 21 and 22 ps
+    # give 11 + 0.375 * 10 + 0.8 * 1 = 15.55 ps, and the fall table 2 ps more
+    text = section(page("INV_1", written), 5)
+    found = re.search(r"the slowest delay of INV_1 is (\S+) ps, on the arc A to Y with Y falling\.", text)
+    assert found and float(found.group(1)) == pytest.approx(17.55, abs=0.051)
+    edges = table_rows(text.split("The tables below")[0])
+    assert edges["Edge"] == ["Edge", "Delay (ps)", "Arc", "When"]
+    assert edges["rise"][2:] == ["A to Y", "any"] and float(edges["rise"][1]) == pytest.approx(15.55, abs=0.051)
+    assert edges["fall"][2:] == ["A to Y", "any"] and float(edges["fall"][1]) == pytest.approx(17.55, abs=0.051)
+    assert "interpolated bilinearly in the tt Liberty" in text
+
+
+def test_specification_rows_of_the_cell(written):
+    text = section(page("INV_1", written), 8)
+    assert "``signoff run signoff/seven_carry.toml`` (signoff 1.6c)" in text
+    assert "build/signoff/seven_carry/spec/values.csv" in text
+    assert "worst of its 3 samples at tt." in text
+    found = table_rows(text)
+    assert found["Row"] == ["Row", "Figure", "Limit", "Unit", "tt", "ss", "ff"]
+    assert found["swing_inv_y_low"] == ["swing_inv_y_low", "Y of INV_1, highest low", "at most 1", "% of VDD",
+                                        "0.250", "0.750", "0.500"]
+    assert found["swing_inv_y_low_mismatch"][4:] == ["0.600", "-", "-"]
+    assert found["inv_drive"][2:] == ["at least 0.5", "mA", "0.900", "0.600", "1.20"]
+    assert found["inv_threshold"][2:] == ["0.4 to 0.8", "V", "0.600", "0.450", "0.700"]
+    assert set(found) == {"Row", "swing_inv_y_low", "swing_inv_y_low_mismatch", "inv_drive", "inv_threshold"}
+
+
+def test_cell_without_rows_says_so(written):
+    config = written / datasheet.CONFIG
+    config.write_text(config.read_text().replace("INV_1,", "INV_2,"))
+    text = section(page("INV_1", written), 8)
+    assert text.strip() == "No row of the specification in signoff/seven_carry.toml names INV_1."
+
+
+@pytest.mark.parametrize("values, row, wanted", [
+    ([0.3, 0.6, 0.4], {"max": 1}, 0.6),
+    ([0.6, 0.3, 0.4], {"max": 1}, 0.6),
+    ([0.9, 0.6], {"min": 0.5}, 0.6),
+    ([0.6, 0.9], {"min": 0.5}, 0.6),
+    ([0.45, 0.7], {"min": 0.4, "max": 0.8}, 0.45),
+    ([0.7, 0.45], {"min": 0.4, "max": 0.8}, 0.45),
+    ([0.5, 0.75], {"min": 0.4, "max": 0.8}, 0.75),
+    ([1.5], {"max": 1}, 1.5),
+])
+def test_worst_in_both_orders(values, row, wanted):
+    assert datasheet.worst(values, {"name": "row"} | row) == wanted
+
+
+def test_row_without_a_limit_fails():
+    with pytest.raises(DatasheetError, match=r"spec row row has neither min nor max"):
+        datasheet.worst([1.0], {"name": "row"})
+
+
+@pytest.mark.parametrize("about, named", [("Y of INV_1, drive", True), ("INV_1", True), ("Y of INV_10, drive", False),
+                                          ("Y of XINV_1, drive", False), ("", False), (None, False)])
+def test_rows_name_the_cell_as_a_whole_word(about, named):
+    assert datasheet.names_cell(about, "INV_1") == named
+
+
+def slow_arc(related, offset):
+    found = tables.Table("cell_rise", np.array(SLEWS), np.array(LOADS), np.full((3, 2), 0.01 + offset))
+    return tables.Arc("Y", related, None, None, "negative_unate",
+                      {"cell_rise": found, "cell_fall": dataclasses.replace(found, kind="cell_fall")})
+
+
+def test_slowest_in_both_orders(written):
+    library = tables.read(written / datasheet.LIBERTY.format(label=LABELS["tt"]))
+    fast, slow = slow_arc("A", 0), slow_arc("B", 0.005)
+    for arcs in ([fast, slow], [slow, fast]):
+        value, arc, head = datasheet.slowest(library, arcs)
+        assert (value, arc.related, head) == (pytest.approx(15e-12), "B", "cell_rise")
+
+
+def test_slowest_outside_the_table_fails(written, monkeypatch):
+    monkeypatch.setattr(tables, "SLEW_POINT", 200e-12)
+    with pytest.raises(DatasheetError, match=r"A to Y cell_rise: slew 200 ps lies outside the table, from 10 to 150 ps"):
+        page("INV_1", written)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("row,where,value,unit,netlist", "row,value"), r"does not begin with the columns"),
+    (lambda text: text.replace("inv_drive,ss,0.6,", "inv_drive,ss,much,"), r"line 9: 'inv_drive,ss,much,mA,layout' is not"),
+    (lambda text: text.replace("inv_drive,ss,0.6,mA,layout", "inv_drive,ss,0.6"), r"line 9: 'inv_drive,ss,0.6' is not"),
+    (lambda text: text.replace("inv_drive,ss,0.6,", "inv_drive,ss,nan,"), r"line 9: 'inv_drive,ss,nan,mA,layout' is not"),
+    (lambda text: text.replace("inv_drive,ss,0.6,mA,layout\n", ""), r"holds 0 values of row inv_drive at ss, not 1"),
+    (lambda text: text.replace("inv_drive,ss,0.6,mA,layout\n", "inv_drive,ss,0.6,mA,layout\n" * 2),
+     r"holds 2 values of row inv_drive at ss, not 1"),
+    (lambda text: text.replace("swing_inv_y_low_mismatch,tt sample 3,0.4,% of VDD,layout\n", ""),
+     r"holds 2 values of row swing_inv_y_low_mismatch at tt, not 3 samples"),
+    (lambda text: text.replace("inv_drive,ss,0.6,mA,", "inv_drive,ss,0.6,uA,"), r"row inv_drive at ss is in 'uA' on the layout"),
+    (lambda text: text.replace("inv_drive,ss,0.6,mA,layout", "inv_drive,ss,0.6,mA,schematic"),
+     r"on the schematic netlist, not in 'mA' on the layout"),
+])
+def test_bad_values_fail(written, edit, message):
+    path = written / datasheet.VALUES
+    text = path.read_text()
+    assert edit(text) != text
+    path.write_text(edit(text))
+    with pytest.raises(DatasheetError, match=message):
+        page("INV_1", written)
+
+
+@pytest.mark.parametrize("name, message", [
+    (datasheet.VALUES, r"values\.csv is missing; run make signoff"),
+    (datasheet.REPORT, r"report\.json gives no signoff version; run make signoff"),
+])
+def test_missing_signoff_output_fails(written, name, message):
+    (written / name).unlink()
+    with pytest.raises(DatasheetError, match=message):
+        page("INV_1", written)
+
+
+def test_row_with_an_unread_key_fails(written):
+    config = written / datasheet.CONFIG
+    config.write_text(config.read_text().replace('about = "Y of INV_1, drive" }', 'about = "Y of INV_1, drive", at = {vdd = 1.0} }'))
+    with pytest.raises(DatasheetError, match=r"spec row inv_drive uses at"):
+        page("INV_1", written)
+
+
+def make_datasheets(values):
+    """Dry run of make datasheets with the values table at another path."""
+    environment = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
+    return subprocess.run(["make", "-n", "-C", str(REPO), "datasheets", f"VALUES={values}"], env=environment,
+                          capture_output=True, text=True, timeout=60)
+
+
+def test_make_datasheets_needs_signoff_values(tmp_path):
+    run = make_datasheets(tmp_path / "values.csv")
+    assert run.returncode == 2
+    lines = run.stderr.strip().splitlines()
+    assert len(lines) == 1 and f"{tmp_path / 'values.csv'} is missing; run make signoff before make datasheets" in lines[0]
+    assert "seven_carry.datasheet" not in run.stdout
+
+    shutil.copy(CASES / "datasheet" / "values.csv", tmp_path / "values.csv")
+    assert "is missing" not in make_datasheets(tmp_path / "values.csv").stderr
+
+
 def test_page_form(written):
     text = page("INV_1", written)
     lines = text.splitlines()
     assert lines[3] == (".. Generated by seven_carry/datasheet.py from seven_carry_tt_1p20V_25C.lib, seven_carry_ss_1p08V_125C.lib, "
-                        "seven_carry_ff_1p32V_m40C.lib, INV_1.lef and INV_1.cdl; do not edit.")
+                        "seven_carry_ff_1p32V_m40C.lib, INV_1.lef, INV_1.cdl and signoff's values.csv; do not edit.")
     titles = re.findall(r"(?m)^(\d+) (\w+)\n=+$", text)
     assert titles == [("1", "Function"), ("2", "Pins"), ("3", "Area"), ("4", "Layout"), ("5", "Timing"),
-                      ("6", "Energy"), ("7", "Leakage")]
+                      ("6", "Energy"), ("7", "Leakage"), ("8", "Specification")]
     # every table is introduced by a sentence
     for match in re.finditer(r"(?m)^\n(=+(?:  =+)+)\n[^\n]+\n\1\n", text):
         before = text[:match.start()].rstrip("\n").splitlines()[-1]

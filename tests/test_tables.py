@@ -110,3 +110,52 @@ def test_missing_and_garbled_files_fail(tmp_path):
     (tmp_path / "cell.lib").write_text("cell (INV_1) { area : 1; }\n")
     with pytest.raises(TableError, match=r"holds no library group"):
         tables.read(tmp_path / "cell.lib")
+
+
+# ------------------------------------------------------------------------------
+# Bilinear interpolation
+# ------------------------------------------------------------------------------
+
+def small_tables(name="small_table.lib"):
+    library = tables.read(CASES / "datasheet" / name)
+    (arc,) = tables.timing(library, tables.cell(library, "INV_1"))
+    return library, arc.tables
+
+
+# The rise table's square from 50 to 150 ps and 2 to 12 fF holds 20 and 40 ps
+# at 50 ps and 40 and 80 ps at 150 ps, so at half the slew step and 0.8 of the
+# load step the value is 0.1 * 20 + 0.4 * 40 + 0.1 * 40 + 0.4 * 80 = 54 ps
+@pytest.mark.parametrize("kind, slew, load, wanted", [
+    ("cell_rise", 100e-12, 10e-15, 54.0),
+    ("cell_rise", 250e-12, 22e-15, (80 + 140 + 150 + 250) / 4),
+    ("cell_fall", 100e-12, 10e-15, 27.0),
+    ("cell_rise", 150e-12, 12e-15, 80.0),
+    ("cell_rise", 50e-12, 2e-15, 20.0),
+    ("cell_rise", 350e-12, 32e-15, 250.0),
+])
+def test_interpolation_by_hand(kind, slew, load, wanted):
+    library, found = small_tables()
+    assert tables.interpolate(found[kind], slew, load) * library.time == pytest.approx(wanted * 1e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("slew, load, message", [
+    (400e-12, 10e-15, r"slew 400 ps lies outside the table, from 50 to 350 ps"),
+    (40e-12, 10e-15, r"slew 40 ps lies outside"),
+    (100e-12, 1e-15, r"load 1 fF lies outside the table, from 2 to 32 fF"),
+    (100e-12, 33e-15, r"load 33 fF lies outside"),
+])
+def test_point_outside_the_table_fails(slew, load, message):
+    _, found = small_tables()
+    with pytest.raises(TableError, match=rf"here cell_rise: {message}"):
+        tables.interpolate(found["cell_rise"], slew, load, "here")
+
+
+def test_table_of_one_index_fails():
+    found = tables.Table("cell_rise", np.array([100e-12]), np.array([2e-15, 12e-15]), np.array([[1.0, 2.0]]))
+    with pytest.raises(TableError, match=r"single slew index"):
+        tables.interpolate(found, 100e-12, 10e-15)
+
+
+def test_garbled_table_fails():
+    with pytest.raises(TableError, match=r"garbled_table\.lib: INV_1 timing of Y from A cell_rise cannot be read"):
+        small_tables("garbled_table.lib")

@@ -33,12 +33,6 @@ Liberty at the three corners of `signoff/seven_carry.limits.toml` is written to 
 
 which extracts every cell with `signoff extract` and characterises the extracted netlists in ngspice, at most `JOBS` runs at a time. Each run prints its transient count and CPU time by cell and corner, and keeps them in `build/characterise/budget.csv`. The Verilog models take their path delays from the tt Liberty, so `make` runs these steps as well.
 
-The datasheets in `doc/datasheets` and their layout pictures in `build/datasheets` are written by
-
-    make datasheets
-
-The pages are committed and the pictures are not, so a page shows its picture only after this target has run.
-
 The blocks of `blocks/` are placed and routed with
 
     make block
@@ -49,7 +43,15 @@ The tests and the sign-off are run with
 
     make check
 
-`.ci/run` installs what the build needs into `build/`, runs `make check`, prints `signoff/pending`, and prints its wall and CPU time.
+which runs `make signoff` (`signoff run signoff/seven_carry.toml` on `JOBS` cores), `make datasheets` and `make test` in that order.
+
+The datasheets in `doc/datasheets` and their layout pictures in `build/datasheets` are written by
+
+    make datasheets
+
+Each page lists the specification rows of its cell with the values of the last sign-off run, read from `build/signoff/seven_carry/spec/values.csv`. The target must therefore run after `make signoff`, and it stops with a one-line message when that file is missing. The pages are committed and the pictures are not, so a page shows its picture only after this target has run.
+
+`.ci/run` installs what the build needs into `build/`, builds the library, runs the sign-off, writes the datasheets and fails when they differ from the committed pages, runs the tests, prints `signoff/pending`, and prints its wall and CPU time.
 
 ## 3 Contents
 
