@@ -5,9 +5,7 @@
 *.PININFO A:I B:I CI:I S:O CO:O VDD:B VSS:B
 
 * input inverters
-* MNB stays at 0.42 um here, under the 0.64 um of XOR2_DCVSL_1, because the
-* cell's router finds no legal wiring with the wider device
-MNB  BN  B   VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+MNB  BN  B   VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
 MPB  BN  B   VDD VDD sg13_lv_pmos w=0.64u l=0.13u ng=1
 MNC  CIN CI  VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
 MPC  CIN CI  VDD VDD sg13_lv_pmos w=0.64u l=0.13u ng=1

@@ -14,7 +14,7 @@ from seven_carry.template import snap
 # ------------------------------------------------------------------------------
 
 WIDTHS = {
-    "MNB": 0.42,  "MPB": 0.64,
+    "MNB": 0.64,  "MPB": 0.64,
     "MNC": 0.42,  "MPC": 0.64,
     "MNP1": 0.64, "MNP2": 0.64, "MNN1": 0.64, "MNN2": 0.64,
     "MPP": 0.30,  "MPN": 0.30,
@@ -293,7 +293,8 @@ def draw():
     for net in sorted(nets):
         terminals = gate_terminals.get(net, []) + diffusion_terminals.get(net, []) + pin_terminals.get(net, [])
         router.add_net(net, terminals)
-    router.run()
+    # Seed 3: with MNB at 0.64 um the default seed ended with two conflicts
+    router.run(seed=3)
 
     # shapes of the routes
     for net, route in sorted(router.routes.items()):
@@ -352,6 +353,20 @@ def draw():
             grow_y = max(0, um(width) + 10 - box.height()) // 2
             box = box.enlarged(grow_x, grow_y)
             shapes.insert(db.Box(box.left // 5 * 5, box.bottom // 5 * 5, -(-box.right // 5) * 5, -(-box.top // 5) * 5))
+
+    # a contact under a Via1 with no wire of its own is under the Metal1 area;
+    # its bounding box is filled where that keeps M1_b to every other piece
+    shapes = c.cell.shapes(c.layout.layer(*layers.METAL1))
+    metal = db.Region(shapes).merged()
+    for piece in metal.each():
+        if piece.area() >= um(r["M1_d"]) * um(1):
+            continue
+        box = db.Region(piece.bbox())
+        others = metal - db.Region(piece)
+        if box.area() < um(r["M1_d"]) * um(1) or not others.interacting(box.sized(um(r["M1_b"]) - 1)).is_empty():
+            raise RuntimeError(f"Metal1 piece at {piece.bbox()} is under M1_d and cannot grow to its bounding box")
+        shapes.insert(box)
+
     for net in LABELS:
         route = router.routes[net]
         k = min(route.nodes[METAL])
