@@ -293,8 +293,9 @@ def draw():
     for net in sorted(nets):
         terminals = gate_terminals.get(net, []) + diffusion_terminals.get(net, []) + pin_terminals.get(net, [])
         router.add_net(net, terminals)
-    # Seed 3: with MNB at 0.64 um the default seed ended with two conflicts
-    router.run(seed=3)
+    # Seed 7: with MNB at 0.64 um the default seed ended with two conflicts,
+    # and seed 3 also routes but takes 140 s against 88 s
+    router.run(seed=7)
 
     # shapes of the routes
     for net, route in sorted(router.routes.items()):
