@@ -49,7 +49,7 @@ The tests and the sign-off are run with
 
     make check
 
-which runs `make signoff` (`signoff run signoff/seven_carry.toml` on `JOBS` cores), `make datasheets` and `make test` in that order.
+which runs `make signoff`, `make density`, `make datasheets` and `make test` in that order. `make signoff` runs `signoff run` on `JOBS` cores for each configuration: `signoff/seven_carry.toml` signs off the library and its routed adders block, and `signoff/rca4.toml` signs off the routed RCA4 as an analog block, with drc, lvs, pex, a sum bench at every corner and the supply-sweep search at tt. Each run has its own last line.
 
 The datasheets in `doc/datasheets` and their layout pictures in `build/datasheets` are written by
 
@@ -57,7 +57,7 @@ The datasheets in `doc/datasheets` and their layout pictures in `build/datasheet
 
 Each page lists the specification rows of its cell with the values of the last sign-off run, read from `build/signoff/seven_carry/spec/values.csv`. The target must therefore run after `make signoff`, and it stops with a one-line message when that file is missing. The pages are committed and the pictures are not, so a page shows its picture only after this target has run.
 
-`.ci/run` installs what the build needs into `build/`, builds the library, runs the sign-off, writes the datasheets and fails when they differ from the committed pages, runs the tests, prints `signoff/pending`, and prints its wall and CPU time.
+`.ci/run` installs what the build needs into `build/`, builds the library, runs the sign-off and the density deck, writes the datasheets and fails when they differ from the committed pages, runs the tests, prints `signoff/pending`, and prints its wall and CPU time.
 
 ## 3 Contents
 
@@ -65,12 +65,13 @@ The source tree is laid out as below.
 
 | Folder | Contents |
 |--------|----------|
-| `seven_carry/` | row template, rule reader, layer table, PCells, layout helpers, LEF and Verilog writers, spiceinit, characteriser, Liberty writer and reader, datasheet writer, platform assembly, checks of placed blocks, density deck runner |
+| `seven_carry/` | row template, rule reader, layer table, PCells, layout helpers, LEF and Verilog writers, spiceinit, characteriser, Liberty writer and reader, datasheet writer, platform assembly, checks of placed blocks, block schematic writer, supply-sweep search, density deck runner |
 | `cells/CELL/` | hand-written schematic `CELL.cdl`, layout script `CELL.py`, generated Verilog `CELL.v` with specify |
 | `lef/` | generated LEF of each cell and of the site |
 | `platform/` | OpenROAD-flow-scripts platform of the 2.94 um row: settings, tracks, taps, supply grid and the hooks that keep netlists fixed |
 | `blocks/NAME/` | structural Verilog, SDC and flow settings of each block |
-| `signoff/` | sign-off configuration, the locked limits file, the pending list |
+| `benches/` | SPICE decks and the sweep command that signoff runs on the extracted netlists |
+| `signoff/` | sign-off configurations of the library and of RCA4, the locked limits file, the pending list |
 | `doc/` | design review table, generated datasheets, the density report and design notes |
 | `tests/` | pytest files with their cases |
 
