@@ -33,7 +33,8 @@ CHARACTERISER := seven_carry/characterise.py seven_carry/liberty.py seven_carry/
 
 PLATFORM := build/platform/library.mk
 ROUTED   := $(BLOCKS:%=build/block/%/6_final.gds)
-SCHEMATICS := $(BLOCKS:%=build/schematic/%.cdl)
+# Schematics of the blocks signed off as analog blocks, for their LVS
+SCHEMATICS := build/schematic/rca4.cdl
 SIGNOFF  := seven_carry rca4
 DENSITY_BLOCK ?= adders
 
