@@ -110,7 +110,7 @@ The cases below were found while the cells were drawn and signed off, and each c
      - Placed in a routed block, the CI pin of FA_HYB_1 had no access point in detailed routing (DRT-0073). The only Metal2 track crossing inside the pin, at (1.68, 1.47), lay 0.115 um from a Metal2 jumper of the cell, under ``M2_b`` (0.21 um), so no Via1 could land there.
      - The cell's router keeps Metal2 nodes out of a zone of 0.50 by 0.72 um on each side of every pin's crossing, room for a via landing grown to the Metal2 minimum area and ``M2_b`` to a jumper. ``tests/test_pin_access.py`` checks every signal pin of every committed LEF for such a crossing, and fails on the LEF before the change. ``make block`` routed ``blocks/rca4`` and ``blocks/adders`` with no DRT violation, and signoff ``routed`` passes on the adders block.
    * - MNB of FA_HYB_1
-     - The sizing of ``doc/sizing.rst`` widens MNB to 0.64 um so that the DCVSL fight keeps a headroom of 2 at every corner. With that width the router of FA_HYB_1 ended 150 passes with conflicts at its default seed (2), and MNB first stayed at 0.42 um (headroom 1.64 at ss and ff). Of seeds 3, 4, 5 and 7, seeds 3 and 7 gave a legal wiring, in 140 s and 88 s of CPU. Seed 3 left one contact under a Via1 with a Metal1 island of 0.088 um2, under ``M1_d`` (0.09 um2), which signoff ``drc`` reported at (9.52, 0.59).
+     - The sizing of ``doc/sizing.rst`` widens MNB to 0.64 um so that the DCVSL fight keeps a headroom of 2 at every corner. With that width the router of FA_HYB_1 ended 150 passes with conflicts at its default seed (2), and MNB first stayed at 0.42 um (headroom 1.64 at ss and ff). A driver outside the repository ran the cell script once with each of the seeds 3, 4, 5 and 7. Seeds 3 and 7 gave a legal wiring, in 140 s and 88 s of CPU (``/usr/bin/time``). Seed 3 left one contact under a Via1 with a Metal1 island of 0.088 um2, under ``M1_d`` (0.09 um2), which signoff ``drc`` reported at (9.52, 0.59).
      - FA_HYB_1 has MNB at 0.64 um in schematic and layout, is routed with seed 7, and fills a Metal1 piece under ``M1_d`` out to its bounding box where that keeps ``M1_b``, and stops otherwise. ``python -m seven_carry.sizing`` gives the headroom of Section 7 of ``doc/sizing.rst`` (2.30, 2.14 and 2.12 at tt, ss and ff), and signoff ``drc``, ``lvs``, ``routed`` and the swing rows pass in ``signoff run signoff/seven_carry.toml``.
    * - Keeper fault at tt
      - Without the cross-coupled load, PN of the extracted XOR2_DCVSL_1 reaches within 3.9% of VDD at tt, inside its 5% row, because the NMOS that passes the high level drives it close to the rail at that corner.
