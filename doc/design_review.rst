@@ -69,7 +69,7 @@ The plan was reviewed before any design work, and every finding changed it. The 
      - At low VDD the slowest DCVSL edge never crossed inside a window scaled from 1.2 V.
      - serious
      - The sweep doubles its window a bounded number of times and lists a point that never settles as a miss.
-     - ``seven_carry/sweep.py`` doubles the window at most 8 times and returns a miss with its reason and no figure. ``tests/test_sweep.py`` covers a waveform that never crosses, a crossing just past the window, the bounded doubling ending in a miss, and two delays either side of a window step giving the same PDP within 5%. The bench ``rca4_sweep`` of ``signoff/rca4.toml`` runs the search on the extracted RCA4 at 1.2, 0.8 and 0.4 V at tt, where 0.4 V took five windows (41 ns to 657 ns) in ``signoff run signoff/rca4.toml``. The full sweep is ``unbuilt:study_sweep``.
+     - ``seven_carry/sweep.py`` doubles the window at most 8 times and returns a miss with its reason and no figure. ``tests/test_sweep.py`` covers a waveform that never crosses, a crossing just past the window, the bounded doubling ending in a miss, and two delays either side of a window step giving the same PDP within 5%. The bench ``rca4_sweep`` of ``signoff/rca4.toml`` runs the search on the extracted RCA4 at 1.2, 0.8 and 0.4 V at tt, where 0.4 V took five windows (40 ns to 635 ns) in ``signoff run signoff/rca4.toml``. The full sweep is ``unbuilt:study_sweep``.
    * - R11
      - The contacted gate pitch of 0.51 um puts INV_1 on three sites.
      - minor
