@@ -3,7 +3,8 @@
 # ------------------------------------------------------------------------------
 
 CELLS    := INV_1 TAP TIEHILO FILL1 FILL2 XOR2_DCVSL_1 FA_HYB_1
-PYTHON   ?= build/venv/bin/python
+VENV     := build/venv
+PYTHON   ?= $(VENV)/bin/python
 JOBS     ?= $(shell nproc)
 KIT      := $(PDK_ROOT)/ihp-sg13g2
 
@@ -38,7 +39,7 @@ SCHEMATICS := build/schematic/rca4.cdl
 SIGNOFF  := seven_carry rca4
 DENSITY_BLOCK ?= adders
 
-.PHONY: all gds lef verilog spiceinit extract lib platform block density views datasheets check test signoff clean
+.PHONY: all gds lef verilog spiceinit extract lib platform block density views datasheets check test signoff pages tools clean
 .SECONDEXPANSION:
 
 all: gds lef verilog spiceinit
@@ -51,6 +52,19 @@ extract: $(EXTRACTED)
 lib: $(LIB)
 platform: $(PLATFORM)
 block: $(ROUTED) $(SCHEMATICS)
+.NOTPARALLEL: block
+
+# ------------------------------------------------------------------------------
+# Python environment
+# ------------------------------------------------------------------------------
+
+# Every Python step waits for the environment but is not rebuilt when it changes
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check --no-cache-dir -r requirements.txt
+	touch $@
+
+$(GDS) $(LEF) $(VERILOG) build/spice/.spiceinit $(LIB) $(PLATFORM) $(SCHEMATICS) $(DATASHEETS) $(PICTURES): | $(VENV)/.installed
 
 # ------------------------------------------------------------------------------
 # Views
@@ -95,10 +109,13 @@ $(PLATFORM): $(GDS) $(LIB) lef/*.lef platform/* seven_carry/platform.py seven_ca
 # Each run starts in an empty folder, which holds the flow's results, logs,
 # reports and objects of that run only. Its wall and CPU time go to
 # flow_time.txt; times runs in the recipe's own shell, the flow's parent.
+# The flow's own make runs with -j1, because OpenROAD-flow-scripts finds no
+# rule for its floorplan SDC under a parallel make, and the flows run one at a
+# time, since each uses JOBS threads.
 build/block/%/6_final.odb build/block/%/6_final.gds: $(PLATFORM) blocks/$$*/*
 	rm -rf build/block/$*
 	start=$$(date +%s); \
-	$(MAKE) -f $(FLOW_HOME)/Makefile finish \
+	$(MAKE) -j1 -f $(FLOW_HOME)/Makefile finish \
 	    DESIGN_CONFIG=$(CURDIR)/blocks/$*/config.mk \
 	    PLATFORM_DIR=$(CURDIR)/build/platform \
 	    RESULTS_DIR=$(CURDIR)/build/block/$* \
@@ -117,7 +134,7 @@ build/schematic/%.cdl: blocks/$$*/$$*.v $(foreach cell,$(CELLS),cells/$(cell)/$(
 
 # The kit's density deck on the merged GDS of one routed block; unmet rules are
 # reported in doc/results/density.rst and do not stop the build
-density: build/block/$(DENSITY_BLOCK)/6_final.gds seven_carry/density.py
+density: build/block/$(DENSITY_BLOCK)/6_final.gds seven_carry/density.py | $(VENV)/.installed
 	$(PYTHON) -m seven_carry.density --block $(DENSITY_BLOCK) --threads $(JOBS)
 
 # Copies the built LEF, Liberty and Verilog over the committed ones; run after a change
@@ -153,14 +170,40 @@ build/datasheets/%.png: build/gds/%.gds build/lef/%.lef seven_carry/datasheet.py
 # Checks
 # ------------------------------------------------------------------------------
 
-# Sequential, since the tests read the pages that the signoff run feeds
-check:
-	$(MAKE) signoff
-	$(MAKE) density
-	$(MAKE) datasheets
-	$(MAKE) test
+# The steps run in order, since the datasheets and the tests read what the signoff
+# run wrote. A failing step after the build does not stop the later ones, so that one
+# run shows every failure; the target fails if any step failed.
+CHECK_STEPS := signoff density datasheets pages test
 
-test: all block
+check: | $(VENV)/.installed
+	@mkdir -p build; : > build/check_times.txt; status=0; \
+	for step in tools build $(CHECK_STEPS); do \
+	    begin=$$(date +%s); echo "=== $$step"; \
+	    case $$step in \
+	        build) $(MAKE) --no-print-directory -j$(JOBS) all block || exit 1 ;; \
+	        tools) $(MAKE) --no-print-directory tools || exit 1 ;; \
+	        datasheets) $(MAKE) --no-print-directory -j$(JOBS) datasheets || status=1 ;; \
+	        *) $(MAKE) --no-print-directory $$step || status=1 ;; \
+	    esac; \
+	    printf '%-12s %5d s\n' $$step $$(( $$(date +%s) - begin )) | tee -a build/check_times.txt; \
+	done; \
+	exit $$status
+
+# Tools that the build and the sign-off call from PATH
+tools:
+	@missing=0; \
+	for tool in python3 ngspice klayout magic netgen openroad yosys signoff git; do \
+	    command -v $$tool >/dev/null || { echo "missing tool: $$tool"; missing=1; }; \
+	done; \
+	[ -f "$(FLOW_HOME)/Makefile" ] || { echo "FLOW_HOME ($(FLOW_HOME)) holds no OpenROAD-flow-scripts flow"; missing=1; }; \
+	exit $$missing
+
+# The pages that make datasheets wrote must be the committed ones
+pages:
+	@git diff --stat --exit-code -- doc/datasheets || \
+	    { echo "doc/datasheets differs from the pages of this run; commit the pages that make datasheets wrote"; exit 1; }
+
+test: all block | $(VENV)/.installed
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # Every configuration runs, and the target fails if any of them fails

@@ -23,9 +23,11 @@ The build needs the tools below on PATH and the kit under `PDK_ROOT`.
 
 ## 2 Use
 
-The library is built with
+On a fresh machine, with `PDK_ROOT` and `FLOW_HOME` set, the library is built with
 
     make
+
+and then checked with `make check`. The first Python step creates the virtual environment `build/venv` from `requirements.txt`, so these two commands are all the set-up that the build needs.
 
 Liberty at the three corners of `signoff/seven_carry.limits.toml` is written to `build/lib` by
 
@@ -49,7 +51,7 @@ The tests and the sign-off are run with
 
     make check
 
-which runs `make signoff`, `make density`, `make datasheets` and `make test` in that order. `make signoff` runs `signoff run` on `JOBS` cores for each configuration: `signoff/seven_carry.toml` signs off the library and its routed adders block, and `signoff/rca4.toml` signs off the routed RCA4 as an analog block, with drc, lvs, pex, a sum bench at every corner and the supply-sweep search at tt. Each run has its own last line.
+which checks that the tools are on PATH, builds the library and the blocks, and then runs `make signoff`, `make density`, `make datasheets`, `make pages` and `make test` in that order. A failing step after the build does not stop the later ones, and the target fails if any step failed. Each step's time is printed and kept in `build/check_times.txt`, and `make pages` fails when the datasheets that this run wrote differ from the committed pages. `make signoff` runs `signoff run` on `JOBS` cores for each configuration: `signoff/seven_carry.toml` signs off the library and its routed adders block, and `signoff/rca4.toml` signs off the routed RCA4 as an analog block, with drc, lvs, pex, a sum bench at every corner and the supply-sweep search at tt. Each run has its own last line.
 
 The datasheets in `doc/datasheets` and their layout pictures in `build/datasheets` are written by
 
@@ -57,7 +59,7 @@ The datasheets in `doc/datasheets` and their layout pictures in `build/datasheet
 
 Each page lists the specification rows of its cell with the values of the last sign-off run, read from `build/signoff/seven_carry/spec/values.csv`. The target must therefore run after `make signoff`, and it stops with a one-line message when that file is missing. The pages are committed and the pictures are not, so a page shows its picture only after this target has run.
 
-`.ci/run` installs what the build needs into `build/`, builds the library, runs the sign-off and the density deck, writes the datasheets and fails when they differ from the committed pages, runs the tests, prints `signoff/pending`, and prints its wall and CPU time.
+`.ci/run` installs the Debian packages that the build needs and runs `make check`. It then prints `signoff/pending`, the time of each signoff check from its report, the time of each step, and its own wall and CPU time.
 
 ## 3 Contents
 
