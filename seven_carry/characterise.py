@@ -524,18 +524,12 @@ def output_pin(cell, simulation, results, pin):
                     "cell_fall": _table(simulation, results, down, lambda figures, load: figures["delay"][pin]),
                     "fall_transition": _table(simulation, results, down, lambda figures, load: figures["slew"][pin])}
 
-        senses = {positive for _, positive, _, _ in states}
-        if len(senses) == 1:
-            # One sense in every side state: a table without when, the slowest state at each point
-            each = [tables(up, down) for _, _, up, down in states]
-            joined = {head: liberty.Table(simulation.slews, simulation.loads,
-                                          measure.slowest([one[head].values for one in each])) for head in each[0]}
-            sense = "positive_unate" if senses.pop() else "negative_unate"
-            found.timing.append(liberty.Timing(related, sense, {}, **joined))
-        else:
-            for side, positive, up, down in states:
-                found.timing.append(liberty.Timing(related, "positive_unate" if positive else "negative_unate",
-                                                   side, **tables(up, down)))
+        # An arc with several side states gets one group of each, since they differ by up
+        # to a whole stage (A to CO of FA_HYB_1) and a table of the slowest misleads STA
+        # that sets the side inputs
+        for side, positive, up, down in states:
+            found.timing.append(liberty.Timing(related, "positive_unate" if positive else "negative_unate",
+                                               side if len(states) > 1 else {}, **tables(up, down)))
 
         for side, positive, up, down in states:
             energy = {edge: _table(simulation, results, edge,

@@ -173,18 +173,6 @@ def share(energy, switching):
 # Tables
 # ------------------------------------------------------------------------------
 
-def slowest(tables):
-    """Pointwise largest of several tables of one shape, one for each side state."""
-    tables = [np.asarray(table, float) for table in tables]
-    if not tables:
-        raise MeasureError("no side state to choose from")
-    if any(table.shape != tables[0].shape for table in tables):
-        raise MeasureError("side-state tables differ in shape")
-    if not all(np.isfinite(table).all() for table in tables):
-        raise MeasureError("a side-state table has a missing entry")
-    return np.max(tables, axis=0)
-
-
 def interpolate(axis, values, at):
     """Linear interpolation along a rising axis; no extrapolation past its ends."""
     axis, values = np.asarray(axis, float), np.asarray(values, float)

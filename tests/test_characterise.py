@@ -148,23 +148,6 @@ def test_garbled_print_fails(text):
 # Side states and shared energy
 # ------------------------------------------------------------------------------
 
-def test_slowest_in_both_orders():
-    first = np.array([[10.0, 40.0], [30.0, 5.0]])
-    second = np.array([[20.0, 30.0], [30.0, 6.0]])
-    wanted = [[20.0, 40.0], [30.0, 6.0]]
-    assert measure.slowest([first, second]).tolist() == wanted
-    assert measure.slowest([second, first]).tolist() == wanted
-
-
-def test_slowest_refuses_a_hole_or_another_shape():
-    with pytest.raises(MeasureError):
-        measure.slowest([np.ones((2, 2)), np.array([[1.0, np.nan], [1.0, 1.0]])])
-    with pytest.raises(MeasureError):
-        measure.slowest([np.ones((2, 2)), np.ones((2, 3))])
-    with pytest.raises(MeasureError):
-        measure.slowest([])
-
-
 def test_share_adds_up_to_the_edge_once():
     energy = measure.internal_energy(25e-15, [2e-15], 1.2)
     entries = measure.share(energy, ["X", "XN"])
@@ -203,7 +186,7 @@ def synthetic_results(cell, figures):
 
 @pytest.mark.parametrize("slow", [{(1, 0): (50e-12, 90e-12), (0, 1): (70e-12, 80e-12)},
                                   {(1, 0): (70e-12, 80e-12), (0, 1): (50e-12, 90e-12)}])
-def test_when_less_table_holds_the_slowest_side_state(slow):
+def test_carry_arcs_are_split_by_side_state(slow):
     cell = synthetic_cell("FA", ["A", "B", "CI"], {"S": "A ^ B ^ CI", "CO": "(A & B) | (CI & (A ^ B))"})
 
     def figures(edge, slew, load):
@@ -213,15 +196,27 @@ def test_when_less_table_holds_the_slowest_side_state(slow):
 
     results = synthetic_results(cell, figures)
     pin = characterise.output_pin(cell, Synthetic(), results, "CO")
-    carry = [timing for timing in pin.timing if timing.related == "A"]
-    assert len(carry) == 1 and carry[0].when == {} and carry[0].sense == "positive_unate"
-    for table in (carry[0].cell_rise, carry[0].cell_fall):
-        np.testing.assert_allclose(table.values, [[70e-12, 90e-12], [71e-12, 91e-12]])
+    carry = {logic.condition(timing.when): timing for timing in pin.timing if timing.related == "A"}
+    assert sorted(carry) == ["!B&CI", "B&!CI"]
+    assert {timing.sense for timing in carry.values()} == {"positive_unate"}
+    for when, state in (("B&!CI", (1, 0)), ("!B&CI", (0, 1))):
+        for table in (carry[when].cell_rise, carry[when].cell_fall):
+            np.testing.assert_allclose(table.values, [[slow[state][0], slow[state][1]],
+                                                      [slow[state][0] + 1e-12, slow[state][1] + 1e-12]])
 
     total = characterise.output_pin(cell, Synthetic(), results, "S")
     states = [timing for timing in total.timing if timing.related == "A"]
     assert sorted(logic.condition(timing.when) for timing in states) == ["!B&!CI", "!B&CI", "B&!CI", "B&CI"]
     assert {timing.sense for timing in states} == {"positive_unate", "negative_unate"}
+
+
+def test_arc_of_one_side_state_has_no_when():
+    # A moves Y only with B high and Z only with B low, so each arc has one side state
+    cell = synthetic_cell("ANDOR", ["A", "B"], {"Y": "A & B", "Z": "A | B"})
+    results = synthetic_results(cell, lambda edge, slew, load: (50e-12, 20e-12, 10e-15))
+    for pin in ("Y", "Z"):
+        found = characterise.output_pin(cell, Synthetic(), results, pin)
+        assert [(timing.related, timing.when) for timing in found.timing] == [("A", {}), ("B", {})]
 
 
 def test_energy_of_a_two_output_edge_is_shared():
@@ -375,7 +370,7 @@ def test_schematic_library_reads(schematic_libraries):
     assert float(adder["area"]) == pytest.approx(7.68 * 2.94)
     assert clean(adder.get_groups("pin", "CO")[0]["function"]) == "(A&B)|(CI&(A^B))"
     carry = [timing for timing in adder.get_groups("pin", "CO")[0].get_groups("timing") if clean(timing["related_pin"]) == "A"]
-    assert len(carry) == 1 and carry[0].get("when") is None
+    assert sorted(clean(timing["when"]) for timing in carry) == ["!B&CI", "B&!CI"]
     assert len(adder.get_groups("leakage_power")) == 8
 
 
@@ -456,6 +451,55 @@ def test_entries_add_up_to_a_second_simulation(extracted_library, tmp_path, cell
     for other in others:
         with pytest.raises(AssertionError):
             entry(extracted_library, cell, other, pin, entries[0][1], "rise_power")
+
+
+# ------------------------------------------------------------------------------
+# Carry delay of both side states against a second simulation
+# ------------------------------------------------------------------------------
+
+def second_delay(folder, cell, pin, rising, side, output, slew, load):
+    """50% delay from pin to output of one edge, from a plain deck of its own."""
+    kit = characterise.kit_dir().resolve()
+    netlist = REPO / characterise.NETLIST.format(cell=cell)
+    ports = characterise.subckt_ports(netlist, cell)
+    levels = dict(side) | {pin: int(not rising)}
+    start, stop = (0, 1.2) if rising else (1.2, 0)
+    lines = [f"* second simulation of the delay of one edge of {cell}",
+             f".lib {kit / characterise.MODELS} mos_tt",
+             f'.include "{netlist}"',
+             ".temp 25", ".option klu method=gear reltol=1e-4",
+             f"xdut {' '.join(port.lower() for port in ports)} {cell}", "vvdd vdd 0 1.2", "vvss vss 0 0",
+             f"v{pin.lower()} {pin.lower()} 0 pwl(0 {start} 100p {start} {100e-12 + slew / 0.6:.6e} {stop})"]
+    lines += [f"v{port.lower()} {port.lower()} 0 {1.2 * levels[port]}" for port in ports if port in levels and port != pin]
+    lines += [f"c{port.lower()} {port.lower()} 0 {load:.6e}" for port in ports
+              if port not in levels and port not in ("VDD", "VSS")]
+    lines += [".control", "tran 0.1p 3n 0 1p",
+              f"meas tran into when v({pin.lower()})=0.6 cross=1",
+              f"meas tran out when v({output.lower()})=0.6 cross=last",
+              "let delay = out - into", "print delay", "quit", ".endc", ".end"]
+    deck = folder / f"delay_{cell}_{pin}_{output}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    output_text = spiceinit.run(deck, folder / deck.stem)
+    return float(re.search(r"^delay\s*=\s*(\S+)", output_text, re.M).group(1))
+
+
+def timing_entry(library, cell, pin, related, when, kind, at):
+    """(s, slew, load) of one grid point of one timing table."""
+    for arc in tables.timing(library, tables.cell(library, cell)):
+        if (arc.pin, arc.related, arc.when) == (pin, related, when) and kind in arc.tables:
+            table = arc.tables[kind]
+            return table.at(at) * library.time, table.slews[at[0]], table.loads[at[1]]
+    raise AssertionError(f"no {kind} of {pin} from {related} when {when}")
+
+
+# A to CO of FA_HYB_1 in both side states that move CO, both edges, at 50 ps and 12 fF;
+# the states differ by almost a stage, so a swapped when or edge fails the 3% bar
+@pytest.mark.parametrize("side, when", [({"B": 1, "CI": 0}, "B&!CI"), ({"B": 0, "CI": 1}, "!B&CI")])
+@pytest.mark.parametrize("rising, kind", [(True, "cell_rise"), (False, "cell_fall")])
+def test_carry_delay_of_each_side_state(extracted_library, tmp_path, side, when, rising, kind):
+    delay, slew, load = timing_entry(extracted_library, "FA_HYB_1", "CO", "A", when, kind, (1, 2))
+    wanted = second_delay(tmp_path, "FA_HYB_1", "A", rising, side, "CO", slew, load)
+    assert delay == pytest.approx(wanted, rel=0.03)
 
 
 # ------------------------------------------------------------------------------
