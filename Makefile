@@ -39,7 +39,7 @@ SCHEMATICS := build/schematic/rca4.cdl
 SIGNOFF  := seven_carry rca4
 DENSITY_BLOCK ?= adders
 
-.PHONY: all gds lef verilog spiceinit extract lib platform block density views datasheets check test signoff pages tools clean
+.PHONY: all gds lef verilog spiceinit extract lib platform block density compare views datasheets check test signoff pages tools clean
 .SECONDEXPANSION:
 
 all: gds lef verilog spiceinit
@@ -137,6 +137,11 @@ build/schematic/%.cdl: blocks/$$*/$$*.v $(foreach cell,$(CELLS),cells/$(cell)/$(
 density: build/block/$(DENSITY_BLOCK)/6_final.gds seven_carry/density.py | $(VENV)/.installed
 	$(PYTHON) -m seven_carry.density --block $(DENSITY_BLOCK) --threads $(JOBS)
 
+# Every logic cell beside the kit's cells on one extracted bench; the kit's cells
+# are extracted into build/compare and the page is rewritten on every run
+compare: $(EXTRACTED) $(LEF) seven_carry/compare.py | $(VENV)/.installed
+	$(PYTHON) -m seven_carry.compare --jobs $(JOBS)
+
 # Copies the built LEF, Liberty and Verilog over the committed ones; run after a change
 # that moves them, since the rebuilt check compares the two
 views: lef verilog lib
@@ -173,7 +178,7 @@ build/datasheets/%.png: build/gds/%.gds build/lef/%.lef seven_carry/datasheet.py
 # The steps run in order, since the datasheets and the tests read what the signoff
 # run wrote. A failing step after the build does not stop the later ones, so that one
 # run shows every failure; the target fails if any step failed.
-CHECK_STEPS := signoff density datasheets pages test
+CHECK_STEPS := signoff density compare datasheets pages test
 
 check: | $(VENV)/.installed
 	@mkdir -p build; : > build/check_times.txt; status=0; \
@@ -198,10 +203,10 @@ tools:
 	[ -f "$(FLOW_HOME)/Makefile" ] || { echo "FLOW_HOME ($(FLOW_HOME)) holds no OpenROAD-flow-scripts flow"; missing=1; }; \
 	exit $$missing
 
-# The pages that make datasheets wrote must be the committed ones
+# The pages that make datasheets and make compare wrote must be the committed ones
 pages:
-	@git diff --stat --exit-code -- doc/datasheets || \
-	    { echo "doc/datasheets differs from the pages of this run; commit the pages that make datasheets wrote"; exit 1; }
+	@git diff --stat --exit-code -- doc/datasheets doc/results/kit_comparison.rst || \
+	    { echo "the pages differ from those of this run; commit the pages that make datasheets and make compare wrote"; exit 1; }
 
 test: all block | $(VENV)/.installed
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests

@@ -199,6 +199,12 @@ A second review read the plan and the specification and raised the cases below. 
      - serious
      - The adders' internal power is split by ``when`` on the side inputs, and energy is shared only in the states where both outputs switch.
      - ``tests/test_characterise.py::test_entries_add_up_to_a_second_simulation`` on an FA_HYB_1 edge where S switches alone, on netlists made from the schematics. The extracted FA_HYB_1 is ``unbuilt:energy_sharing_test``.
+   * - T3
+     - INV_1 cannot beat sg13g2_inv_1 in both area and drive. One finger on the row holds Wn 0.64 and Wp 1.06 um against 0.74 and 1.12 um in the kit's inverter, and a second finger makes INV_1 four sites (5.64 um2), more than the kit's 5.44 um2.
+     - minor
+     - INV_1 is held to area and mean energy at most the kit's and a worst delay within 10% of sg13g2_inv_1. Drives that must match the kit's take BUF_2 and INV_4, which join the comparison beside sg13g2_buf_2 and sg13g2_inv_4 when they are drawn (``unbuilt:BUF_2``, ``unbuilt:INV_4``).
+     - ``doc/results/kit_comparison.rst``, Section 3.1, written by ``make compare`` in ``make check``: INV_1 has 0.778 of the area, 0.972 of the mean energy and 1.02 of the worst delay of sg13g2_inv_1 at 1.2 V, and all three targets are met.
+
 
 4 Listed misses
 ===============

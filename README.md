@@ -47,11 +47,17 @@ The density rules of the kit are run on the merged GDS of one routed block, `DEN
 
 which keeps the deck's log and marker database in `build/density` and writes `doc/results/density.rst`. Unmet rules are listed in that report and do not stop the build, while a deck that cannot run or an output that cannot be read does.
 
+Every logic cell is simulated beside the kit's cells for its function by
+
+    make compare
+
+which extracts the kit's cells with `signoff extract` into `build/compare/kit`, maps the kit's full adder and 4-bit adder from `a + b + ci` with yosys and abc onto the kit's typical Liberty, and drives every design through extracted sg13g2_inv_1 drivers at tt with 1.2 V and 0.6 V. It writes `doc/results/kit_comparison.rst`, a plot of delay against energy in `build/compare/delay_energy.png`, and the figures in `build/compare/results.json`. A target of the plan that is not met must stand in `signoff/pending` under its key `compare:DESIGN:FIGURE`, and the target fails when the list and the targets disagree. The rows for the unmet targets, with their figures, are written to `build/compare/pending_rows.txt`.
+
 The tests and the sign-off are run with
 
     make check
 
-which checks that the tools are on PATH, builds the library and the blocks, and then runs `make signoff`, `make density`, `make datasheets`, `make pages` and `make test` in that order. A failing step after the build does not stop the later ones, and the target fails if any step failed. Each step's time is printed and kept in `build/check_times.txt`, and `make pages` fails when the datasheets that this run wrote differ from the committed pages. `make signoff` runs `signoff run` on `JOBS` cores for each configuration: `signoff/seven_carry.toml` signs off the library and its routed adders block, and `signoff/rca4.toml` signs off the routed RCA4 as an analog block, with drc, lvs, pex, a sum bench at every corner and the supply-sweep search at tt. Each run has its own last line.
+which checks that the tools are on PATH, builds the library and the blocks, and then runs `make signoff`, `make density`, `make compare`, `make datasheets`, `make pages` and `make test` in that order. A failing step after the build does not stop the later ones, and the target fails if any step failed. Each step's time is printed and kept in `build/check_times.txt`, and `make pages` fails when the datasheets or the comparison page that this run wrote differ from the committed pages. `make signoff` runs `signoff run` on `JOBS` cores for each configuration: `signoff/seven_carry.toml` signs off the library and its routed adders block, and `signoff/rca4.toml` signs off the routed RCA4 as an analog block, with drc, lvs, pex, a sum bench at every corner and the supply-sweep search at tt. Each run has its own last line.
 
 The datasheets in `doc/datasheets` and their layout pictures in `build/datasheets` are written by
 
@@ -67,14 +73,14 @@ The source tree is laid out as below.
 
 | Folder | Contents |
 |--------|----------|
-| `seven_carry/` | row template, rule reader, layer table, PCells, layout helpers, LEF and Verilog writers, spiceinit, characteriser, Liberty writer and reader, datasheet writer, platform assembly, checks of placed blocks, block schematic writer, supply-sweep search, density deck runner |
+| `seven_carry/` | row template, rule reader, layer table, PCells, layout helpers, LEF and Verilog writers, spiceinit, characteriser, Liberty writer and reader, datasheet writer, platform assembly, checks of placed blocks, block schematic writer, supply-sweep search, density deck runner, comparison bench |
 | `cells/CELL/` | hand-written schematic `CELL.cdl`, layout script `CELL.py`, generated Verilog `CELL.v` with specify |
 | `lef/` | generated LEF of each cell and of the site |
 | `platform/` | OpenROAD-flow-scripts platform of the 2.94 um row: settings, tracks, taps, supply grid and the hooks that keep netlists fixed |
 | `blocks/NAME/` | structural Verilog, SDC and flow settings of each block |
 | `benches/` | SPICE decks and the sweep command that signoff runs on the extracted netlists |
 | `signoff/` | sign-off configurations of the library and of RCA4, the locked limits file, the pending list |
-| `doc/` | design review table, generated datasheets, the density report and design notes |
+| `doc/` | design review table, generated datasheets, the density report, the comparison with the kit and design notes |
 | `tests/` | pytest files with their cases |
 
 The locked limits file `signoff/seven_carry.limits.toml` is the specification's part of the configuration and is never edited here.
