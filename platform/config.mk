@@ -17,6 +17,9 @@ export GDS_FILES                     = $(SEVEN_CARRY_GDS)
 export KLAYOUT_TECH_FILE             = $(PLATFORM_DIR)/sg13g2.lyt
 export GDS_LAYER_MAP                 = $(PLATFORM_DIR)/sg13g2.map
 
+# OpenRCX writes 6_final.spef of each routed block, which the final STA reads
+export RCX_RULES                     = $(PLATFORM_DIR)/rcx_patterns.rules
+
 # The resizer may neither insert nor swap any cell of the library
 export DONT_USE_CELLS                = $(SEVEN_CARRY_CELLS)
 

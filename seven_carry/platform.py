@@ -4,9 +4,9 @@
 """The flow platform of the 2.94 um row, laid out under build/platform.
 
 The scripts in platform/ are linked, the kit's technology LEF and KLayout files
-and the flow's RC table are linked where they lie, and the merged LEF and the
-template's values are written here, so that nothing of the kit or the flow is
-copied into the repository.
+and the flow's RC table and RCX rules are linked where they lie, and the merged
+LEF and the template's values are written here, so that nothing of the kit or
+the flow is copied into the repository.
 """
 
 import argparse
@@ -27,7 +27,10 @@ KIT_FILES = {
     "sg13g2.lyp": "libs.tech/klayout/tech/sg13g2.lyp",
     "sg13g2.map": "libs.tech/klayout/tech/sg13g2.map",
 }
-FLOW_FILES = {"setRC.tcl": "platforms/ihp-sg13g2/setRC.tcl"}
+FLOW_FILES = {
+    "setRC.tcl":          "platforms/ihp-sg13g2/setRC.tcl",
+    "rcx_patterns.rules": "platforms/ihp-sg13g2/rcx_patterns.rules",
+}
 CORNERS = ("tt_1p20V_25C", "ss_1p08V_125C", "ff_1p32V_m40C")
 
 

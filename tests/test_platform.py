@@ -4,6 +4,7 @@
 
 import os
 import re
+from pathlib import Path
 
 import pytest
 
@@ -95,6 +96,16 @@ def test_assembly_links_and_writes(tmp_path, views):
     assert f"SEVEN_CARRY_LEF   := {out / 'seven_carry.lef'}" in library
 
 
+def test_assembly_links_rcx_rules_named_by_config(tmp_path, views):
+    gds, lib = views
+    out = platform.assemble(tmp_path / "platform", REPO, CELLS, lib, gds, flow_home())
+    rules = out / "rcx_patterns.rules"
+    assert rules.resolve() == (Path(flow_home()) / "platforms/ihp-sg13g2/rcx_patterns.rules").resolve()
+    assert rules.read_text().startswith("Extraction Rules for OpenRCX")
+    config = (out / "config.mk").read_text()
+    assert re.search(r"^export RCX_RULES\s+= \$\(PLATFORM_DIR\)/rcx_patterns\.rules$", config, re.M)
+
+
 def test_assembly_starts_afresh(tmp_path, views):
     gds, lib = views
     out = tmp_path / "platform"
@@ -122,3 +133,19 @@ def test_wrong_flow_home_fails(tmp_path, views):
     gds, lib = views
     with pytest.raises(PlatformError, match="FLOW_HOME"):
         platform.assemble(tmp_path / "platform", REPO, CELLS, lib, gds, str(tmp_path))
+
+
+def test_missing_rcx_rules_fails(tmp_path, views, monkeypatch, capsys):
+    gds, lib = views
+    flow = tmp_path / "flow"
+    (flow / "platforms" / "ihp-sg13g2").mkdir(parents=True)
+    (flow / "Makefile").write_text("")
+    (flow / "platforms" / "ihp-sg13g2" / "setRC.tcl").write_text("")
+    with pytest.raises(PlatformError, match="rcx_patterns.rules does not exist"):
+        platform.assemble(tmp_path / "platform", REPO, CELLS, lib, gds, str(flow))
+
+    monkeypatch.setenv("FLOW_HOME", str(flow))
+    argv = ["--cells", *CELLS, "--lib", str(lib), "--gds", str(gds), "-o", str(tmp_path / "platform")]
+    assert platform.main(argv) == 1
+    message = capsys.readouterr().err
+    assert message.count("\n") == 1 and "rcx_patterns.rules does not exist" in message
