@@ -131,8 +131,8 @@ The cases below were found while the cells were drawn and signed off, and each c
      - The kit's TopMetal1 and TopMetal2 straps (2.2 um wide at a pitch of 75.6 um, offset 13.6 um) need a core of at least 53.6 um in each direction. A core of 48 um stopped with PDN-0185.
      - ``blocks/rca4`` and ``blocks/adders`` have a core of 57.6 by 55.86 um (19 rows of 120 sites), as had the earlier platform test block ``test_row``, which the adders block replaced. A smaller block needs a platform setting for the strap pitch.
    * - Carry arcs of the adders
-     - The A and B to CO arcs of FA_HYB_1 carried no ``when``, so each table held the slower of two side states, which differ by almost a stage. At 50 ps and 12 fF in the tt Liberty, A to CO rises in 146 ps with B = 1 and CI = 0 and in 251 ps with B = 0 and CI = 1, and falls in 291 and 178 ps. With the side inputs set by case analysis, OpenSTA still took the slower table, and through a ripple from A0 it was up to 39% slower than ngspice on S1.
-     - Every arc with more than one side state now has one timing group a state, each with its ``when``, as the sum arcs already had, and an arc of one side state keeps a single group without ``when``. The plan kept the slowest state where states differ little; no such arc is left in the library. ``tests/test_characterise.py::test_carry_delay_of_each_side_state`` holds both states of A to CO, rise and fall, to a second ngspice deck on the extracted cell within 3% (the built tt Liberty agreed within 0.1%). A script outside the repository ran OpenSTA (OpenROAD 26Q2, with the RCX rules that OpenROAD-flow-scripts ships for ihp-sg13g2) on ``build/block/rca4/6_final.odb`` and ngspice on the netlist of ``signoff extract signoff/rca4.toml rca4``, with 50 ps input ramps and 5 fF on every output. With case analysis OpenSTA came within 0.90 to 0.99 of ngspice on every output from A0 in both side states and from CI, except CI to S0 (0.84), where the extracted block holds 0.8 fF of coupling between the CI and S0 wires, which switch in opposite directions and which OpenSTA grounds. Without case analysis OpenSTA takes the slowest group and its figures are unchanged.
+     - The A and B to CO arcs of FA_HYB_1 carried no ``when``, so each table held the slower of two side states, which differ by almost a stage. At 50 ps and 12 fF in the tt Liberty, A to CO rises in 146 ps with B = 1 and CI = 0 and in 251 ps with B = 0 and CI = 1, and falls in 291 and 178 ps. With the side inputs set by case analysis, OpenSTA still took the slower table, and through a ripple from A0 it was 14% to 16% slower than ngspice on CO and 48% on S1.
+     - Every arc with more than one side state now has one timing group a state, each with its ``when``, as the sum arcs already had, and an arc of one side state keeps a single group without ``when``. The plan kept the slowest state where states differ little, and no such arc is left in the library. ``tests/test_characterise.py::test_carry_delay_of_each_side_state`` holds both states of A to CO, rise and fall, to a second ngspice deck on the extracted cell within 3% (the built tt Liberty agreed within 0.1%). A script outside the repository ran OpenSTA (OpenROAD 26Q2) on ``build/block/rca4/6_final.odb`` with the block's ``6_final.spef`` from OpenRCX, and ngspice on the netlist of ``signoff extract signoff/rca4.toml rca4``, with 50 ps input ramps and 5 fF on every output. With case analysis on the side inputs OpenSTA came within 0.96 to 1.05 of ngspice on every output from A0, in both side states, and within 0.95 to 1.03 from CI. Without case analysis OpenSTA takes the slowest group, and its figures are those of the single table (up to 1.48 on S1).
    * - Parallel make of the flow
      - ``make -j8 all block`` stopped at once in both flows, because OpenROAD-flow-scripts found no rule for ``2_1_floorplan.sdc`` under the parent's parallel make.
      - The block rule calls the flow's make with ``-j1`` and the blocks are routed one at a time (``.NOTPARALLEL: block``), each with ``JOBS`` threads. ``make check`` builds with ``make -jJOBS all block``.
