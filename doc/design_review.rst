@@ -139,6 +139,9 @@ The cases below were found while the cells were drawn and signed off, and each c
    * - Plate without a slit
      - The pending row ``kit:slit_plate`` held that a Metal1 plate wider than 35 um with no slit would pass, because Slt.i of the kit's density deck marked only a plate with a slit. A test layout with a 60 by 60 um Metal1 plate without a slit and one with a slit was run through the kit's ``run_drc.py`` with its default rule set. Slt.c.M1 of ``sg13g2_maximal.drc`` flagged the plate without a slit and Slt.i_M1 the other, and a ``--density_only`` run flagged only the plate with a slit.
      - The row is removed, because signoff ``routed`` runs ``sg13g2_maximal.drc`` on the adders block and reported Slt.c.M1 to Slt.c.TM2 with no error in ``signoff run signoff/seven_carry.toml`` (``build/signoff/seven_carry/routed/extra.log``). ``make density`` runs ``density.drc`` alone, so its Slt.i rows do not cover such a plate.
+   * - Selects of the DCVSL networks
+     - In XOR2_DCVSL_1 as drawn first, A and BN gate P and A and B gate PN, so at A = 0, B = 1 and at A = B = 0 one DCVSL node has no conducting NMOS and rises through its keeper alone. On the comparison bench that gave 2.03 times the worst delay of sg13g2_xor2_1 with sg13g2_xnor2_1 at 1.2 V and 52 times at 0.6 V.
+     - ``python -m seven_carry.sizing --study`` (Section 8 of ``doc/sizing.rst``) found that an A inverter, with A and AN selecting both nodes, turns on one NMOS on each node in every state and brings the schematic to 1.06, 0.94 and 1.33 times the pair's worst delay, mean energy and worst delay at 0.6 V, with the keeper headroom unchanged. The new schematic is not drawn yet, because the grid router of ``seven_carry/cellgen.py`` found no legal wiring for it, so the cell and its ``compare:`` rows in ``signoff/pending`` stay as they are.
 
 3 Cases of the second review
 ============================

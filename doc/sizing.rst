@@ -146,15 +146,51 @@ The columns tt, ss, ff and sf hold the least headroom (sf at 1.08 V and 125 C), 
 
 A keeper of 0.15 um would give the most headroom and the shortest delay, but the cross-coupled load PCell cannot contact it (Section 1). A longer keeper gate adds headroom at the cost of delay, and a wider keeper loses headroom and delay together. The chosen widths are the smallest change that meets the headroom of 2 at tt, ss and ff.
 
-8 Limits of these figures
+8 Second revision of XOR2_DCVSL_1
+=================================
+
+On the comparison bench of ``doc/results/kit_comparison.rst`` the first drawing of XOR2_DCVSL_1 has twice the worst delay of sg13g2_xor2_1 with sg13g2_xnor2_1 at 1.2 V and 52 times at 0.6 V. Its networks take A and BN as the gates of P and A and B as the gates of PN, so at A = 0, B = 1 neither NMOS on P conducts and at A = B = 0 neither NMOS on PN conducts. The node then rises through its 0.30 um keeper alone, and at 0.6 V the falling node stalls against the keeper of the node that has not risen.
+
+The study below runs XOR2_DCVSL_1 as a schematic netlist on the comparison bench, driven by extracted sg13g2_inv_1 drivers with 10 fF on X and XN, beside the extracted kit pair, and runs the keeper fight of Section 3.1 at tt, ss and ff. Besides the drawn cell it tries two topologies in which every input state turns on exactly one NMOS on each of P and PN, so that no node rises through its keeper alone. Under "A selects", an A inverter is added, A and AN select P from BN and B, and they select PN from B and BN. Under "symmetric", A and AN select P from BN and B, while B and BN select PN from A and AN. Both add MNA and MPA, for 14 devices. The kit pair gave 143 ps worst delay and 34.4 fJ mean energy at 1.2 V and 1548 ps worst delay at 0.6 V in the same run.
+
+The points are listed below. Changes are widths W or lengths L in um against the topology's own schematic (``A_SELECTS`` and ``SYMMETRIC`` in ``seven_carry/sizing.py``, the committed CDL for "drawn"). Ratios are to the kit pair, and the headroom columns are tt, ss and ff.
+
+==========================================  =============  ===========  =====  =============  =====  ===========  =====  ================  =======
+Point                                       Changes        Worst 1.2 V  Ratio  Energy 1.2 V   Ratio  Worst 0.6 V  Ratio  Headroom          Verdict
+                                                           (ps)                (fJ)                  (ps)
+==========================================  =============  ===========  =====  =============  =====  ===========  =====  ================  =======
+drawn                                       none           261          1.83   35.3           1.03   45661        29.5   2.30 2.14 2.12    pass
+drawn, keepers 0.45                         MPP, MPN W     278          1.94   39.1           1.14   655818       424    1.53 1.43 1.42    fail
+drawn, buffer PMOS 0.64                     MPX, MPXN W    237          1.66   33.2           0.96   81632        52.7   2.30 2.14 2.12    pass
+A selects                                   none           152          1.06   32.2           0.94   2054         1.33   2.30 2.14 2.12    pass
+A selects, MPA 0.64                         MPA W          160          1.12   31.8           0.92   2125         1.37   2.30 2.14 2.12    pass
+A selects, MNA 0.64                         MNA W          154          1.08   32.5           0.94   2080         1.34   2.30 2.14 2.12    pass
+A selects, MNB 0.42                         MNB W          162          1.14   31.9           0.93   2262         1.46   1.76 1.64 1.64    fail
+A selects, buffer PMOS 1.06                 MPX, MPXN W    167          1.17   34.0           0.99   2289         1.48   2.30 2.14 2.12    pass
+A selects, buffer PMOS 0.50                 MPX, MPXN W    151          1.06   31.6           0.92   1978         1.28   2.30 2.14 2.12    pass
+A selects, buffer NMOS 0.90                 MNX, MNXN W    149          1.04   33.6           0.98   2056         1.33   2.30 2.14 2.12    pass
+A selects, keepers 0.40                     MPP, MPN W     149          1.04   33.0           0.96   1967         1.27   1.72 1.61 1.59    fail
+A selects, keeper L 0.16                    MPP, MPN L     162          1.14   32.3           0.94   2104         1.36   2.95 2.68 2.81    pass
+A selects, networks 0.90                    MNP*, MNN* W   157          1.10   34.1           0.99   2141         1.38   2.73 2.54 2.51    pass
+A selects, networks 1.28, keepers 0.40      MNP*, MNN*,    162          1.13   37.6           1.09   2180         1.41   2.33 2.17 2.15    pass
+                                            MPP, MPN W
+symmetric                                   none           159          1.11   32.8           0.96   2103         1.36   2.30 2.14 2.12    pass
+symmetric, inverters 0.42                   MNA, MNB W     173          1.21   32.3           0.94   2390         1.54   1.76 1.64 1.64    fail
+==========================================  =============  ===========  =====  =============  =====  ===========  =====  ================  =======
+
+The chosen point is "A selects" as written in ``A_SELECTS``: MNA 0.42 and MPA 1.06 um, MNB and MPB 0.64 um, networks 0.64 um, keepers 0.30 by 0.13 um and output buffers 0.64 and 0.64 um. On schematic netlists it reaches 1.06 of the pair's worst delay, 0.94 of its mean energy and 1.33 of its worst delay at 0.6 V, with the headroom of the drawn cell at every corner. The buffers' PMOS are narrowed to 0.64 um because the node that rises through an NMOS reaches only VDD less a threshold before its keeper turns on, and a lower trip point of the buffer meets it earlier. Wider keepers gain a few ps but break the headroom of 2, and a longer keeper, wider networks or a weaker BN inverter cost delay. The symmetric topology is 7 ps slower and needs the wider input inverters for its headroom.
+
+The chosen point is not drawn yet, so the committed cell keeps the first drawing's schematic and layout, and the rows ``compare:XOR2_DCVSL_1:*`` of ``signoff/pending`` hold its figures. Scripts outside the repository placed the 14 devices for the grid router of ``seven_carry/cellgen.py`` (the placer and router of FA_HYB_1), in the "A selects" topology at 14 and 15 sites (three placements, seeds 2 to 15) and in the symmetric topology at 14 to 16 sites (four placements, seeds 2 to 8), each run with 150 passes. No run gave a legal wiring. The selects of the networks alternate along the NMOS activ, and the router left conflicts on their poly in every run, so the cell needs a placement drawn for its crossings rather than a larger search.
+
+9 Limits of these figures
 =========================
 
 The figures come from the schematic netlists, so they hold no wiring capacitance. The fight levels do not depend on capacitance, but the delays will grow once the cells are extracted. The headroom assumes a driver with an NMOS of at least 0.64 um on A and B, as INV_1 and every output inverter of the two cells have. A weaker driver sinks less keeper current and lowers the headroom. No mismatch samples were run here. The swing rows planned for sign-off are to run 30 of them at tt.
 
-9 Commands
-==========
+10 Commands
+===========
 
-Every figure above comes from one of the runs below, each made from the worktree root after ``make``. The first gives Sections 4 to 6, and the others give the rows of Section 7.
+Every figure above comes from one of the runs below, each made from the worktree root after ``make``. The first gives Sections 4 to 6, the next four give the rows of Section 7, and the last gives Section 8 after ``make compare`` has extracted the kit's cells.
 
 .. code-block:: sh
 
@@ -163,5 +199,6 @@ Every figure above comes from one of the runs below, each made from the worktree
    build/venv/bin/python -m seven_carry.sizing --jobs 2 --extra-corner sf:1.08:125 --extra-corner sf:1.32:-40 --length MPP=0.16 --length MPN=0.16 -o build/sizing-l016
    build/venv/bin/python -m seven_carry.sizing --jobs 2 --extra-corner sf:1.08:125 --extra-corner sf:1.32:-40 --width MPP=0.15 --width MPN=0.15 -o build/sizing-w015
    build/venv/bin/python -m seven_carry.sizing --jobs 2 --extra-corner sf:1.08:125 --extra-corner sf:1.32:-40 --width MPP=0.40 --width MPN=0.40 -o build/sizing-w040
+   build/venv/bin/python -m seven_carry.sizing --study --jobs 7
 
-Each run prints its tables, the reason for every failed check, and ``sizing: pass`` or ``sizing: fail`` as its last line, and exits with 1 on a fail.
+Each run but the last prints its tables, the reason for every failed check, and ``sizing: pass`` or ``sizing: fail`` as its last line, and exits with 1 on a fail. The last prints the table of Section 8, whose verdict column applies the headroom rule, and exits with 0 once every point has run.

@@ -136,6 +136,14 @@ def library_designs(root):
     return designs
 
 
+def xor_pair():
+    """sg13g2_xor2_1 and sg13g2_xnor2_1 on the same inputs, the kit's pair for XOR2_DCVSL_1."""
+    return Design("sg13g2_xor2_1+sg13g2_xnor2_1", "kit", ["A", "B"], ["X", "XN"],
+                  [Instance("xor", "sg13g2_xor2_1", {"A": "A", "B": "B", "X": "X"}),
+                   Instance("xnor", "sg13g2_xnor2_1", {"A": "A", "B": "B", "Y": "XN"})],
+                  from_functions({"X": "A ^ B", "XN": "~(A ^ B)"}))
+
+
 def kit_designs(mapped):
     """The kit's designs; mapped holds the yosys netlists of the full adder and the 4-bit adder."""
     designs = [
@@ -143,10 +151,7 @@ def kit_designs(mapped):
                from_functions({"Y": "~A"})),
         Design("sg13g2_xor2_1", "kit", ["A", "B"], ["X"],
                [Instance("dut", "sg13g2_xor2_1", {"A": "A", "B": "B", "X": "X"})], from_functions({"X": "A ^ B"})),
-        Design("sg13g2_xor2_1+sg13g2_xnor2_1", "kit", ["A", "B"], ["X", "XN"],
-               [Instance("xor", "sg13g2_xor2_1", {"A": "A", "B": "B", "X": "X"}),
-                Instance("xnor", "sg13g2_xnor2_1", {"A": "A", "B": "B", "Y": "XN"})],
-               from_functions({"X": "A ^ B", "XN": "~(A ^ B)"})),
+        xor_pair(),
         Design("kit_fa", "kit", ["A", "B", "CI"], ["S", "CO"], mapped["kit_fa"], adder_function(1)),
     ]
     inputs, outputs = ripple_ports()
@@ -224,12 +229,15 @@ def map_adders(folder, kit):
 # Netlists and areas
 # ------------------------------------------------------------------------------
 
-def netlist_path(root, cell):
+def netlist_path(root, cell, netlists=None):
+    """The extracted netlist of a cell, or the one that netlists names for it."""
+    if netlists and cell in netlists:
+        return Path(netlists[cell])
     return Path(root) / (KIT_NETLIST if cell.startswith("sg13g2_") else NETLIST).format(cell=cell)
 
 
-def ports_of(root, cell):
-    path = netlist_path(root, cell)
+def ports_of(root, cell, netlists=None):
+    path = netlist_path(root, cell, netlists)
     if not path.is_file():
         raise CompareError(f"{path} is missing; run make compare")
     try:
@@ -331,9 +339,10 @@ def node(name, kind):
 class Bench:
     """Transients of one design at one supply, each in a folder of its own."""
 
-    def __init__(self, design, vdd, root, kit, runner):
+    def __init__(self, design, vdd, root, kit, runner, netlists=None, folder=None):
         self.design, self.vdd, self.root, self.kit, self.runner = design, vdd, Path(root), kit, runner
-        self.folder = self.root / RUNS / "runs" / f"{design.name}_{vdd:.2f}".replace(".", "p")
+        self.netlists = netlists or {}
+        self.folder = Path(folder or self.root / RUNS / "runs") / f"{design.name}_{vdd:.2f}".replace(".", "p")
         self.budget = Budget()
         self.trials = trials(design)
         self.vectors = ([f"v({node(pin, 'dut')})" for pin in design.inputs]
@@ -345,11 +354,11 @@ class Bench:
         cells = sorted(set(design.cell_names) | {DRIVER})
         lines += [f"* {design.name} at tt and {self.vdd:g} V; written by seven_carry/compare.py",
                   f".lib {self.kit / MODELS} mos_tt"]
-        lines += [f'.include "{netlist_path(self.root, cell).resolve()}"' for cell in cells]
+        lines += [f'.include "{netlist_path(self.root, cell, self.netlists).resolve()}"' for cell in cells]
         lines += [f".temp {TEMPERATURE}", f".option {OPTIONS}",
                   f"vvdd vdd 0 {self.vdd:g}", "vvss vss 0 0"]
 
-        driver = ports_of(self.root, DRIVER)
+        driver = ports_of(self.root, DRIVER, self.netlists)
         for pin in design.inputs:
             nets = {"A": node(pin, "drive"), "Y": node(pin, "driven"), "VDD": "vdd", "VSS": "vss"}
             lines += [f"v{node(pin, 'drive')} {node(pin, 'drive')} 0 pwl(0 0 1 0)",
@@ -357,7 +366,7 @@ class Bench:
                       f"v{node(pin, 'pin')} {node(pin, 'driven')} {node(pin, 'dut')} 0"]
 
         for instance in design.instances:
-            ports = ports_of(self.root, instance.cell)
+            ports = ports_of(self.root, instance.cell, self.netlists)
             nets = []
             for port in ports:
                 if port in ("VDD", "VSS"):

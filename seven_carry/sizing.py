@@ -102,8 +102,13 @@ def read_cdl(path):
     path = Path(path)
     if not path.is_file():
         raise SizingError(f"{path}: no such CDL file")
+    return parse_cdl(path.read_text(), path)
+
+
+def parse_cdl(text, path):
+    """The first .SUBCKT of CDL text; path names the source in messages."""
     lines = []
-    for line in path.read_text().splitlines():
+    for line in text.splitlines():
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         else:
@@ -776,6 +781,175 @@ def report(results, scales=SCALES):
 
 
 # ------------------------------------------------------------------------------
+# XOR2_DCVSL_1 on the comparison bench
+# ------------------------------------------------------------------------------
+
+# Two further topologies of the DCVSL stage, with the widths that the study
+# found best for each. In both, every input state turns on one NMOS on each of
+# P and PN, so neither node rises through its keeper alone. Under "A selects"
+# A and AN select P from BN and B and PN from B and BN. Under "symmetric" A and
+# AN select P from BN and B, and B and BN select PN from A and AN.
+A_SELECTS = """.SUBCKT XOR2_DCVSL_1 A B X XN VDD VSS
+MNA  AN A  VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+MPA  AN A  VDD VDD sg13_lv_pmos w=1.06u l=0.13u ng=1
+MNB  BN B  VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
+MPB  BN B  VDD VDD sg13_lv_pmos w=0.64u l=0.13u ng=1
+MNP1 P  A  BN  VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
+MNP2 P  AN B   VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
+MNN1 PN A  B   VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
+MNN2 PN AN BN  VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
+MPP  P  PN VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
+MPN  PN P  VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
+MNX  X  PN VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
+MPX  X  PN VDD VDD sg13_lv_pmos w=0.64u l=0.13u ng=1
+MNXN XN P  VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
+MPXN XN P  VDD VDD sg13_lv_pmos w=0.64u l=0.13u ng=1
+.ENDS
+"""
+SYMMETRIC = """.SUBCKT XOR2_DCVSL_1 A B X XN VDD VSS
+MNA  AN A  VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
+MPA  AN A  VDD VDD sg13_lv_pmos w=1.06u l=0.13u ng=1
+MNB  BN B  VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
+MPB  BN B  VDD VDD sg13_lv_pmos w=1.06u l=0.13u ng=1
+MNP1 P  A  BN  VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
+MNP2 P  AN B   VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
+MNN1 PN B  A   VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
+MNN2 PN BN AN  VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
+MPP  P  PN VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
+MPN  PN P  VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
+MNX  X  PN VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
+MPX  X  PN VDD VDD sg13_lv_pmos w=0.64u l=0.13u ng=1
+MNXN XN P  VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
+MPXN XN P  VDD VDD sg13_lv_pmos w=0.64u l=0.13u ng=1
+.ENDS
+"""
+TOPOLOGIES = {"A selects": A_SELECTS, "symmetric": SYMMETRIC}
+STUDY_CELL = "XOR2_DCVSL_1"
+NETWORK = ("MNP1", "MNP2", "MNN1", "MNN2")
+KEEPERS = ("MPP", "MPN")
+BUFFERS_N, BUFFERS_P = ("MNX", "MNXN"), ("MPX", "MPXN")
+
+
+@dataclass(frozen=True)
+class Point:
+    """A schematic of the study: the drawn cell or a named topology, with changed W and L in um."""
+    name: str
+    topology: str           # drawn, or a key of TOPOLOGIES
+    widths: tuple = ()      # ((device, um), ...)
+    lengths: tuple = ()
+
+
+def each(devices, value):
+    return tuple((device, value) for device in devices)
+
+
+STUDY = (
+    Point("drawn", "drawn"),
+    Point("drawn, keepers 0.45", "drawn", each(KEEPERS, 0.45)),
+    Point("drawn, buffer PMOS 0.64", "drawn", each(BUFFERS_P, 0.64)),
+    Point("A selects", "A selects"),
+    Point("A selects, MPA 0.64", "A selects", (("MPA", 0.64),)),
+    Point("A selects, MNA 0.64", "A selects", (("MNA", 0.64),)),
+    Point("A selects, MNB 0.42", "A selects", (("MNB", 0.42),)),
+    Point("A selects, buffer PMOS 1.06", "A selects", each(BUFFERS_P, 1.06)),
+    Point("A selects, buffer PMOS 0.50", "A selects", each(BUFFERS_P, 0.50)),
+    Point("A selects, buffer NMOS 0.90", "A selects", each(BUFFERS_N, 0.90)),
+    Point("A selects, keepers 0.40", "A selects", each(KEEPERS, 0.40)),
+    Point("A selects, keeper L 0.16", "A selects", (), each(KEEPERS, 0.16)),
+    Point("A selects, networks 0.90", "A selects", each(NETWORK, 0.90)),
+    Point("A selects, networks 1.28, keepers 0.40", "A selects", each(NETWORK, 1.28) + each(KEEPERS, 0.40)),
+    Point("symmetric", "symmetric"),
+    Point("symmetric, inverters 0.42", "symmetric", each(("MNA", "MNB"), 0.42)),
+)
+
+
+def point_schematic(point):
+    if point.topology == "drawn":
+        base = cell_schematic(STUDY_CELL)
+    elif point.topology in TOPOLOGIES:
+        base = parse_cdl(TOPOLOGIES[point.topology], point.topology)
+    else:
+        raise SizingError(f"point '{point.name}': no topology {point.topology}")
+    return resized(base, dict(point.widths), dict(point.lengths))
+
+
+def least(values):
+    """The smallest value, the first in order on a tie; None counts as above every scale."""
+    values = list(values)
+    if not values:
+        raise SizingError("no headroom to pick the least of")
+    found = values[0]
+    for value in values[1:]:
+        if value is not None and (found is None or value < found):
+            found = value
+    return found
+
+
+def study_point(point, schematic, inverter, judged, folder, runner, kit, root=REPO):
+    """(figures at 1.2 and 0.6 V on the comparison bench, least headroom at each corner) of one point."""
+    from . import compare
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / f"{STUDY_CELL}.spice"
+    netlist.write_text(subckt(schematic) + "\n")
+    design = next(design for design in compare.library_designs(root) if design.name == STUDY_CELL)
+    figures = {}
+    for vdd in compare.VOLTS:
+        bench = compare.Bench(design, vdd, root, kit, runner, netlists={STUDY_CELL: netlist}, folder=folder)
+        figures[vdd] = compare.summary(design, bench.run(), vdd)
+    headroom = {corner.name: least(fight.headroom for fight in fight(STUDY_CELL, schematic, inverter, corner,
+                                                                    folder / f"fight_{corner.name}"))
+                for corner in judged}
+    return figures, headroom
+
+
+def study_row(point, figures, headroom, pair):
+    """One table row of the study; its verdict needs a headroom of MIN_HEADROOM at every corner."""
+    worst = figures[1.2]["worst_delay"]
+    energy = figures[1.2]["mean_energy"]
+    low = figures[0.6]["worst_delay"]
+    verdict = "pass" if all(value is None or value >= MIN_HEADROOM for value in headroom.values()) else "fail"
+    changes = ", ".join(f"{device} W {value:g}" for device, value in point.widths)
+    changes += (", " if changes and point.lengths else "") + ", ".join(f"{device} L {value:g}" for device, value in point.lengths)
+    return (point.name, changes or "-", f"{1e12 * worst:.0f}", f"{worst / pair[1.2]['worst_delay']:.2f}",
+            f"{1e15 * energy:.1f}", f"{energy / pair[1.2]['mean_energy']:.2f}",
+            f"{1e12 * low:.0f}", f"{low / pair[0.6]['worst_delay']:.2f}",
+            " ".join(f"{'>' + format(max(SCALES), '.1f') if value is None else format(value, '.2f')}"
+                     for value in headroom.values()), verdict)
+
+
+def study(jobs, output, root=REPO):
+    """Every point of STUDY beside the kit's pair; returns the table text."""
+    from . import compare
+    from .characterise import Runner
+    from .rules import kit_dir
+
+    kit = kit_dir().resolve()
+    judged = list(corners().values())
+    inverter = cell_schematic(INVERTER)
+    runner = Runner(jobs)
+    output = Path(output)
+    pair = compare.xor_pair()
+    pair_figures = {}
+    for vdd in compare.VOLTS:
+        bench = compare.Bench(pair, vdd, root, kit, runner, folder=output / "pair")
+        pair_figures[vdd] = compare.summary(pair, bench.run(), vdd)
+    schematics = [(point, point_schematic(point)) for point in STUDY]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        done = list(pool.map(lambda item: study_point(item[0], item[1], inverter, judged,
+                                                      output / re.sub(r"\W+", "_", item[0].name), runner, kit, root),
+                             schematics))
+    rows = [study_row(point, figures, headroom, pair_figures) for (point, _), (figures, headroom) in zip(schematics, done)]
+    header = ("point", "changes (um)", "worst 1.2 V (ps)", "ratio", "energy 1.2 V (fJ)", "ratio",
+              "worst 0.6 V (ps)", "ratio", "headroom " + " ".join(corner.name for corner in judged), "verdict")
+    lines = [f"Kit pair: worst {1e12 * pair_figures[1.2]['worst_delay']:.0f} ps and mean energy "
+             f"{1e15 * pair_figures[1.2]['mean_energy']:.1f} fJ at 1.2 V, worst {1e12 * pair_figures[0.6]['worst_delay']:.0f} ps "
+             f"at 0.6 V", "", table(header, rows)]
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
@@ -823,7 +997,18 @@ def main(argv=None):
     parser.add_argument("--length", action="append", metavar="DEVICE=UM", help="try another length")
     parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once")
     parser.add_argument("-o", "--output", default="build/sizing", help="folder of the run folders")
+    parser.add_argument("--study", action="store_true",
+                        help="run the XOR2_DCVSL_1 points on the comparison bench instead (after make compare)")
     args = parser.parse_args(argv)
+
+    if args.study:
+        from .compare import CompareError
+        try:
+            print(study(max(1, args.jobs), Path(args.output) / "study"))
+        except (SizingError, SpiceError, CompareError, OSError) as error:
+            print(f"sizing: {error}", file=sys.stderr)
+            return 2
+        return 0
 
     try:
         known = corners()

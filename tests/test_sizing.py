@@ -398,3 +398,58 @@ def test_report_marks_unbounded_headroom_and_stuck_edges():
     assert "2.50" in least and "> 9.8" not in least
     slowest = text.split("Slowest edge of each output")[1]
     assert "PAIR  tt      X       rise  -" in slowest
+
+
+# ------------------------------------------------------------------------------
+# XOR2_DCVSL_1 on the comparison bench
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("values, wanted", [
+    ([2.3, 2.12, 2.14], 2.12),
+    ([2.14, 2.12, 2.3], 2.12),
+    ([None, 2.5], 2.5),
+    ([2.5, None], 2.5),
+    ([None, None], None),
+])
+def test_least_over_corners_in_both_orders(values, wanted):
+    assert sizing.least(values) == wanted
+
+
+def test_least_of_nothing_fails():
+    with pytest.raises(SizingError):
+        sizing.least([])
+
+
+def study_figures(worst, energy, low):
+    return {1.2: {"worst_delay": worst, "mean_energy": energy}, 0.6: {"worst_delay": low}}
+
+
+@pytest.mark.parametrize("headroom, verdict", [
+    ({"tt": 2.3, "ss": 2.0, "ff": 2.1}, "pass"),
+    ({"tt": 2.3, "ss": 1.999, "ff": 2.1}, "fail"),
+    ({"tt": None, "ss": 2.0, "ff": 2.0}, "pass"),
+])
+def test_study_verdict_needs_the_headroom_at_every_corner(headroom, verdict):
+    pair = study_figures(143e-12, 34.4e-15, 1548e-12)
+    point = sizing.Point("p", "drawn", (("MPP", 0.4),), (("MPN", 0.16),))
+    row = sizing.study_row(point, study_figures(172e-12, 34.4e-15, 3096e-12), headroom, pair)
+    assert row[-1] == verdict
+    assert row[1] == "MPP W 0.4, MPN L 0.16"
+    assert (row[3], row[5], row[7]) == ("1.20", "1.00", "2.00")
+
+
+def test_study_points_read():
+    for point in sizing.STUDY:
+        schematic = sizing.point_schematic(point)
+        assert {"MPP", "MPN"} <= {device.name for device in schematic.devices}
+    drawn = sizing.point_schematic(sizing.STUDY[0])
+    assert {"MNP1", "MNP2", "MNN1", "MNN2"} <= {device.name for device in drawn.devices}
+    selects = sizing.point_schematic(sizing.Point("p", "A selects"))
+    assert [device.gate for device in selects.devices if device.name in ("MNN1", "MNN2")] == ["A", "AN"]
+
+
+def test_study_point_with_an_unknown_device_fails():
+    with pytest.raises(SizingError, match="no device MNQ"):
+        sizing.point_schematic(sizing.Point("p", "drawn", (("MNQ", 0.4),)))
+    with pytest.raises(SizingError, match="no topology"):
+        sizing.point_schematic(sizing.Point("p", "other"))
