@@ -70,7 +70,7 @@ $(GDS) $(LEF) $(VERILOG) build/spice/.spiceinit $(LIB) $(PLATFORM) $(SCHEMATICS)
 # Views
 # ------------------------------------------------------------------------------
 
-DRAWING  := seven_carry/layout.py seven_carry/template.py seven_carry/rules.py seven_carry/layers.py \
+DRAWING  := seven_carry/layout.py seven_carry/template.py seven_carry/rules.py seven_carry/layers.py seven_carry/cellgen.py \
             seven_carry/route.py seven_carry/pcells/*.py
 
 build/gds/%.gds: cells/$$*/$$*.py $(DRAWING)
