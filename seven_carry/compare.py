@@ -21,7 +21,7 @@ from pathlib import Path
 import numpy as np
 
 from . import logic, measure, rules
-from .characterise import MODELS, OPTIONS, Budget, CharacteriseError, Runner, area, subckt_ports
+from .characterise import MODELS, OPTIONS, Budget, CharacteriseError, Edge, Runner, area, subckt_ports
 from .functions import FUNCTIONS
 from .measure import MeasureError, Unsettled
 from .rules import RuleError, kit_dir
@@ -291,20 +291,6 @@ def free_tracks(lef, cell, rule_values):
 # Transitions
 # ------------------------------------------------------------------------------
 
-@dataclasses.dataclass(frozen=True)
-class Trial:
-    pin: str
-    rising: bool
-    side: tuple     # ((input, level), ...)
-
-    def levels(self, after):
-        return dict(self.side) | {self.pin: int(self.rising == after)}
-
-    @property
-    def name(self):
-        return self.pin + ("r" if self.rising else "f") + "".join(f"_{pin}{level}" for pin, level in self.side)
-
-
 def switching(design, trial):
     before, after = design.evaluate(trial.levels(False)), design.evaluate(trial.levels(True))
     return {pin: after[pin] for pin in design.outputs if before[pin] != after[pin]}
@@ -320,7 +306,7 @@ def trials(design):
     found = []
     for pin, side in states:
         for rising in (True, False):
-            trial = Trial(pin, rising, tuple(side.items()))
+            trial = Edge(pin, rising, tuple(side.items()))
             if switching(design, trial):
                 found.append(trial)
     if not found:

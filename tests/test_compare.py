@@ -10,7 +10,8 @@ import numpy as np
 import pytest
 
 from seven_carry import compare, measure, tables
-from seven_carry.compare import CompareError, Design, Instance, Trial
+from seven_carry.characterise import Edge
+from seven_carry.compare import CompareError, Design, Instance
 from seven_carry.measure import Unsettled
 
 from conftest import CASES, REPO
@@ -40,7 +41,7 @@ def test_figures_of_a_settled_edge():
     pin = np.clip((time - 100e-12) / 50e-12, 0, 1) * VDD
     output = VDD - np.clip((time - 140e-12) / 40e-12, 0, 1) * VDD
     supply = np.where((time > 100e-12) & (time < 200e-12), 1e-4, 0.0)
-    figures = compare.trial_figures(inverter(), Trial("A", True, ()), waves(time, pin, output, supply, supply / 2), VDD)
+    figures = compare.trial_figures(inverter(), Edge("A", True, ()), waves(time, pin, output, supply, supply / 2), VDD)
     assert figures["delay"]["Y"] == pytest.approx(35e-12, abs=0.5e-12)
     assert figures["energy"] == pytest.approx(VDD * 1e-4 * 100e-12, rel=0.02)
     assert figures["pin_charge"] == pytest.approx(0.5e-4 * 100e-12, rel=0.02)
@@ -52,7 +53,7 @@ def test_crossing_just_past_the_window_fails():
     # The output is still at 50.8% of VDD when the window ends
     output = VDD - np.clip((time - 140e-12) / 1.743e-9, 0, 1) * VDD
     with pytest.raises(Unsettled):
-        compare.trial_figures(inverter(), Trial("A", True, ()), waves(time, pin, output, np.zeros(1001)), VDD)
+        compare.trial_figures(inverter(), Edge("A", True, ()), waves(time, pin, output, np.zeros(1001)), VDD)
 
 
 def test_output_that_never_switches_fails():
@@ -63,7 +64,7 @@ def test_output_that_never_switches_fails():
                "v(out_xn)": np.full(1001, VDD), "i(vvdd)": np.zeros(1001), "i(vpin_a)": np.zeros(1001),
                "i(vpin_b)": np.zeros(1001)}
     with pytest.raises(Unsettled, match="XN"):
-        compare.trial_figures(design, Trial("A", True, (("B", 0),)), measure.Waves(columns), VDD)
+        compare.trial_figures(design, Edge("A", True, (("B", 0),)), measure.Waves(columns), VDD)
 
 
 # ------------------------------------------------------------------------------
@@ -105,7 +106,7 @@ def test_edge_that_never_settles_fails_after_the_last_doubling(tmp_path, monkeyp
 def two_trials(first, second):
     """Results of the two inverter edges with the given (delay, energy, pin charge) each."""
     found = {}
-    for trial, (delay, energy, charge) in zip((Trial("A", True, ()), Trial("A", False, ())), (first, second)):
+    for trial, (delay, energy, charge) in zip((Edge("A", True, ()), Edge("A", False, ())), (first, second)):
         found[trial] = {"delay": {"Y": delay}, "slew": {"Y": 10e-12}, "pin_slew": 20e-12, "energy": energy,
                         "pin_charge": charge}
     return found
