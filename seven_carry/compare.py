@@ -25,6 +25,7 @@ from .characterise import MODELS, OPTIONS, Budget, CharacteriseError, Edge, Runn
 from .functions import FUNCTIONS
 from .measure import MeasureError, Unsettled
 from .rules import RuleError, kit_dir
+from .template import M2_OFFSET, M2_PITCH, ROW_HEIGHT, SITE_WIDTH
 
 RUNS        = "build/compare"
 KIT_NETLIST = "build/compare/kit/{cell}.spice"
@@ -49,9 +50,6 @@ TEMPERATURE = 25
 FIRST_WINDOW = {1.2: 2e-9, 0.6: 40e-9}
 ROUNDS       = 6
 STEPS        = 400          # largest time step is the window over this
-
-SITE_WIDTH, ROW_HEIGHT = 0.48, 2.94
-M2_PITCH, M2_OFFSET = 0.48, 0.24
 
 
 class CompareError(Exception):
@@ -114,9 +112,7 @@ def ripple_ports():
 RIPPLE_STATES = [("CI", {f"A{bit}": 1 for bit in range(4)} | {f"B{bit}": 0 for bit in range(4)})]
 
 
-
-
-def library_designs(root):
+def library_designs():
     designs = []
     for cell in ("INV_1", "XOR2_DCVSL_1", "FA_HYB_1"):
         functions = FUNCTIONS[cell]
@@ -781,7 +777,7 @@ def compare(root, jobs):
         raise CompareError(str(error)) from None
 
     mapped = map_adders(root / RUNS / "mapped", kit)
-    designs = library_designs(root) + kit_designs(mapped)
+    designs = library_designs() + kit_designs(mapped)
     kit_cells = sorted({cell for design in designs for cell in design.cell_names if cell.startswith("sg13g2_")} | {DRIVER})
     extract_kit(root, kit_cells, jobs)
 

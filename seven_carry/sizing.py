@@ -893,7 +893,7 @@ def study_point(point, schematic, inverter, judged, folder, runner, kit, root=RE
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / f"{STUDY_CELL}.spice"
     netlist.write_text(subckt(schematic) + "\n")
-    design = next(design for design in compare.library_designs(root) if design.name == STUDY_CELL)
+    design = next(design for design in compare.library_designs() if design.name == STUDY_CELL)
     figures = {}
     for vdd in compare.VOLTS:
         bench = compare.Bench(design, vdd, root, kit, runner, netlists={STUDY_CELL: netlist}, folder=folder)
