@@ -370,28 +370,28 @@ class Simulation:
 
     def run(self, group, ends):
         """{point: figures}, running points whose edge outlasts its window again with twice the window."""
-        results, pending, reasons = {}, dict(ends), {}
-        for round_number in range(ROUNDS + 1):
-            if not pending:
-                break
-            trials = list(pending.items())
+
+        def simulate(trials, round_number):
             folder = self.folder / f"{group}-{round_number}"
             self.runner(self.deck(trials, f"{group}, round {round_number}"), folder, self.budget, len(trials))
-            pending = {}
-            for number, (point, end) in enumerate(trials):
-                try:
-                    waves = measure.read_wrdata(folder / f"t{number}.txt", self.vectors, end)
-                    results[point] = self.figures(point, waves)
-                except Unsettled as error:
-                    pending[point], reasons[point] = stretch(self.slews[point.slew], end), error
-                except MeasureError as error:
-                    raise CharacteriseError(f"{self.cell.name} at {self.corner.name}, {point.edge.name}, "
-                                            f"slew {self.slews[point.slew]:.4g} s, load {self.loads[point.load]:.4g} F: "
-                                            f"{error}") from None
-        if pending:
-            point = next(iter(pending))
+            return folder
+
+        def read(folder, number, point, end):
+            try:
+                return self.figures(point, measure.read_wrdata(folder / f"t{number}.txt", self.vectors, end))
+            except Unsettled:
+                raise
+            except MeasureError as error:
+                raise CharacteriseError(f"{self.cell.name} at {self.corner.name}, {point.edge.name}, "
+                                        f"slew {self.slews[point.slew]:.4g} s, load {self.loads[point.load]:.4g} F: "
+                                        f"{error}") from None
+
+        results, unsettled = measure.settle(ends, simulate, read, lambda point, end: stretch(self.slews[point.slew], end),
+                                            ROUNDS)
+        if unsettled:
+            point, reason = next(iter(unsettled.items()))
             raise CharacteriseError(f"{self.cell.name} at {self.corner.name}, {point.edge.name}: the edge outlasted "
-                                    f"{ROUNDS} doublings of its window ({reasons[point]})")
+                                    f"{ROUNDS} doublings of its window ({reason})")
         return results
 
     def guess(self, point):

@@ -398,29 +398,29 @@ class Bench:
 
     def run(self):
         """{trial: figures}; a trial whose edges outlast its window runs again with twice the window."""
-        results, pending, reasons = {}, {trial: FIRST_WINDOW[self.vdd] for trial in self.trials}, {}
-        for round_number in range(ROUNDS + 1):
-            if not pending:
-                break
-            runs = list(pending.items())
+        where = f"{self.design.name} at {self.vdd:g} V"
+
+        def simulate(runs, round_number):
             folder = self.folder / f"round{round_number}"
             try:
                 self.runner(self.deck(runs, f"{self.design.name}, round {round_number}"), folder, self.budget, len(runs))
             except CharacteriseError as error:
-                raise CompareError(f"{self.design.name} at {self.vdd:g} V: {error}") from None
-            pending = {}
-            for number, (trial, end) in enumerate(runs):
-                try:
-                    waves = measure.read_wrdata(folder / f"t{number}.txt", self.vectors, end)
-                    results[trial] = self.figures(trial, waves)
-                except Unsettled as error:
-                    pending[trial], reasons[trial] = 2 * end, error
-                except MeasureError as error:
-                    raise CompareError(f"{self.design.name} at {self.vdd:g} V, {trial.name}: {error}") from None
-        if pending:
-            trial = next(iter(pending))
-            raise CompareError(f"{self.design.name} at {self.vdd:g} V, {trial.name}: the edge outlasted {ROUNDS} "
-                               f"doublings of its window ({reasons[trial]})")
+                raise CompareError(f"{where}: {error}") from None
+            return folder
+
+        def read(folder, number, trial, end):
+            try:
+                return self.figures(trial, measure.read_wrdata(folder / f"t{number}.txt", self.vectors, end))
+            except Unsettled:
+                raise
+            except MeasureError as error:
+                raise CompareError(f"{where}, {trial.name}: {error}") from None
+
+        results, unsettled = measure.settle({trial: FIRST_WINDOW[self.vdd] for trial in self.trials}, simulate, read,
+                                            lambda trial, end: 2 * end, ROUNDS)
+        if unsettled:
+            trial, reason = next(iter(unsettled.items()))
+            raise CompareError(f"{where}, {trial.name}: the edge outlasted {ROUNDS} doublings of its window ({reason})")
         return results
 
 

@@ -126,6 +126,34 @@ def holds(volts, level_volts, swing, what="output"):
 
 
 # ------------------------------------------------------------------------------
+# Windows
+# ------------------------------------------------------------------------------
+
+def settle(ends, simulate, read, grow, rounds):
+    """(figures, unsettled) of every key of ends {key: window end}.
+
+    simulate(runs, round_number) runs [(key, end)] and returns their folder;
+    read(folder, number, key, end) gives the figures of one run or raises
+    Unsettled, and a key that raised it runs again with grow(key, end) as its
+    end, at most rounds more times. unsettled maps each key left over to its
+    last Unsettled.
+    """
+    results, pending, reasons = {}, dict(ends), {}
+    for round_number in range(rounds + 1):
+        if not pending:
+            break
+        runs = list(pending.items())
+        folder = simulate(runs, round_number)
+        pending = {}
+        for number, (key, end) in enumerate(runs):
+            try:
+                results[key] = read(folder, number, key, end)
+            except Unsettled as error:
+                pending[key], reasons[key] = grow(key, end), error
+    return results, {key: reasons[key] for key in pending}
+
+
+# ------------------------------------------------------------------------------
 # Charge and energy
 # ------------------------------------------------------------------------------
 

@@ -535,3 +535,24 @@ def test_writer_refuses_a_missing_entry():
         liberty.text(small_library([[20e-12, np.nan], [60e-12, 340e-12]]))
     with pytest.raises(liberty.LibertyError, match=r"holds \(2, 3\) values for 2 by 2 points"):
         liberty.text(small_library([[20e-12, 300e-12, 1e-12], [60e-12, 340e-12, 1e-12]]))
+
+
+def test_settle_grows_only_the_unsettled_and_stops_after_its_rounds():
+    calls = []
+
+    def simulate(runs, round_number):
+        calls.append(dict(runs))
+        return round_number
+
+    def read(folder, number, key, end):
+        if key == "slow" and end < 8:
+            raise Unsettled(f"ends at {end}")
+        if key == "never":
+            raise Unsettled("never")
+        return end
+
+    results, unsettled = measure.settle({"fast": 1, "slow": 1, "never": 1}, simulate, read, lambda key, end: 2 * end, 4)
+    assert results == {"fast": 1, "slow": 8}
+    assert list(unsettled) == ["never"] and str(unsettled["never"]) == "never"
+    assert calls == [{"fast": 1, "slow": 1, "never": 1}, {"slow": 2, "never": 2}, {"slow": 4, "never": 4},
+                     {"slow": 8, "never": 8}, {"never": 16}]
