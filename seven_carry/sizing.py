@@ -873,18 +873,6 @@ def point_schematic(point):
     return resized(base, dict(point.widths), dict(point.lengths))
 
 
-def least(values):
-    """The smallest value, the first in order on a tie; None counts as above every scale."""
-    values = list(values)
-    if not values:
-        raise SizingError("no headroom to pick the least of")
-    found = values[0]
-    for value in values[1:]:
-        if value is not None and (found is None or value < found):
-            found = value
-    return found
-
-
 def study_point(point, schematic, inverter, judged, folder, runner, kit, root=REPO):
     """(figures at 1.2 and 0.6 V on the comparison bench, least headroom at each corner) of one point."""
     from . import compare
@@ -898,8 +886,8 @@ def study_point(point, schematic, inverter, judged, folder, runner, kit, root=RE
     for vdd in compare.VOLTS:
         bench = compare.Bench(design, vdd, root, kit, runner, netlists={STUDY_CELL: netlist}, folder=folder)
         figures[vdd] = compare.summary(design, bench.run(), vdd)
-    headroom = {corner.name: least(fight.headroom for fight in fight(STUDY_CELL, schematic, inverter, corner,
-                                                                    folder / f"fight_{corner.name}"))
+    headroom = {corner.name: least_headroom(fight(STUDY_CELL, schematic, inverter, corner,
+                                                  folder / f"fight_{corner.name}")).headroom
                 for corner in judged}
     return figures, headroom
 

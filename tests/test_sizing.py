@@ -404,22 +404,6 @@ def test_report_marks_unbounded_headroom_and_stuck_edges():
 # XOR2_DCVSL_1 on the comparison bench
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("values, wanted", [
-    ([2.3, 2.12, 2.14], 2.12),
-    ([2.14, 2.12, 2.3], 2.12),
-    ([None, 2.5], 2.5),
-    ([2.5, None], 2.5),
-    ([None, None], None),
-])
-def test_least_over_corners_in_both_orders(values, wanted):
-    assert sizing.least(values) == wanted
-
-
-def test_least_of_nothing_fails():
-    with pytest.raises(SizingError):
-        sizing.least([])
-
-
 def study_figures(worst, energy, low):
     return {1.2: {"worst_delay": worst, "mean_energy": energy}, 0.6: {"worst_delay": low}}
 
