@@ -112,7 +112,11 @@ $(PLATFORM): $(GDS) $(LIB) lef/*.lef platform/* seven_carry/platform.py seven_ca
 # The flow's own make runs with -j1, because OpenROAD-flow-scripts finds no
 # rule for its floorplan SDC under a parallel make, and the flows run one at a
 # time, since each uses JOBS threads.
-build/block/%/6_final.odb build/block/%/6_final.gds: $(PLATFORM) blocks/$$*/*
+# The flow's home is checked when a block rule is expanded, so a missing one stops
+# make before the platform is built
+FLOW_CHECK = $(if $(strip $(FLOW_HOME)),$(if $(wildcard $(FLOW_HOME)/Makefile),,$(error FLOW_HOME ($(FLOW_HOME)) holds no OpenROAD-flow-scripts flow)),$(error FLOW_HOME is not set; point it at the flow folder of OpenROAD-flow-scripts))
+
+build/block/%/6_final.odb build/block/%/6_final.gds: $$(FLOW_CHECK) $(PLATFORM) blocks/$$*/*
 	rm -rf build/block/$*
 	start=$$(date +%s); \
 	$(MAKE) -j1 -f $(FLOW_HOME)/Makefile finish \
@@ -203,10 +207,10 @@ tools:
 	[ -f "$(FLOW_HOME)/Makefile" ] || { echo "FLOW_HOME ($(FLOW_HOME)) holds no OpenROAD-flow-scripts flow"; missing=1; }; \
 	exit $$missing
 
-# The pages that make datasheets and make compare wrote must be the committed ones
+# The pages that make datasheets, make compare and make density wrote must be the committed ones
 pages:
-	@git diff --stat --exit-code -- doc/datasheets doc/results/kit_comparison.rst || \
-	    { echo "the pages differ from those of this run; commit the pages that make datasheets and make compare wrote"; exit 1; }
+	@git diff --stat --exit-code -- doc/datasheets doc/results/kit_comparison.rst doc/results/density.rst || \
+	    { echo "the pages differ from those of this run; commit the pages that make datasheets, make compare and make density wrote"; exit 1; }
 
 test: all block | $(VENV)/.installed
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests

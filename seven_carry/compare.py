@@ -38,8 +38,9 @@ KIT_LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 KIT_LEF     = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 CONFIG      = "signoff/seven_carry.toml"
 
-DRIVER      = "sg13g2_inv_1"
-DRIVER_RAMP = 100e-12       # 0 to 100% of the driver's own input, s
+DRIVER       = "sg13g2_inv_1"
+DRIVER_PORTS = ("A", "Y", "VDD", "VSS")
+DRIVER_RAMP  = 100e-12       # 0 to 100% of the driver's own input, s
 RAMP_START  = 50e-12        # s
 LOAD        = 10e-15        # F on every output
 RIPPLE_LOAD = 2e-15         # F on every output of the ripples
@@ -341,6 +342,12 @@ class Bench:
                   f"vvdd vdd 0 {self.vdd:g}", "vvss vss 0 0"]
 
         driver = ports_of(self.root, DRIVER, self.netlists)
+        lacking = [port for port in DRIVER_PORTS if port not in driver]
+        if lacking:
+            raise CompareError(f"driver {DRIVER} has no port {', '.join(lacking)} (its ports are {' '.join(driver)})")
+        extra = [port for port in driver if port not in DRIVER_PORTS]
+        if extra:
+            raise CompareError(f"driver {DRIVER} has ports {', '.join(extra)} that the bench does not drive")
         for pin in design.inputs:
             nets = {"A": node(pin, "drive"), "Y": node(pin, "driven"), "VDD": "vdd", "VSS": "vss"}
             lines += [f"v{node(pin, 'drive')} {node(pin, 'drive')} 0 pwl(0 0 1 0)",

@@ -395,7 +395,7 @@ def report(block, gds, log, results, command):
              "=" * len(TITLE), TITLE, "=" * len(TITLE), "",
              f"The routed block {block} is checked with the density deck of the kit ({DECK} of ihp-sg13g2) on its "
              f"merged GDS, {gds}. The run is ``make density DENSITY_BLOCK={block}``, in which seven_carry/density.py "
-             f"calls ``{command}``. Limits are those of the kit's rule tables as the deck loads them.", "",
+             f"calls ``{command}`` with ``-rd threads=`` set to JOBS. Limits are those of the kit's rule tables as the deck loads them.", "",
              _summary(log, results), ""]
 
     lines += heading("1 Chip area")
@@ -489,6 +489,23 @@ def run(gds, top, output, threads):
     return text, seconds
 
 
+def shown_command(command, root):
+    """The deck's command as the report gives it, free of the host's paths and thread count.
+
+    The thread count follows JOBS, which is the host's core count by default,
+    so it is left out and the committed page is the same on every host.
+    """
+    words = shlex.split(command)
+    kept = []
+    for word in words:
+        if kept and kept[-1] == "-rd" and word.startswith("threads="):
+            kept.pop()
+            continue
+        kept.append(word)
+    text = shlex.join(kept)
+    return text.replace(str(deck()), f"$PDK_ROOT/ihp-sg13g2/{DECK}").replace(f"{Path(root)}/", "")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="run the kit's density deck on a routed block and report it")
     parser.add_argument("--block", required=True)
@@ -501,7 +518,7 @@ def main(argv=None):
         command, seconds = run(gds, args.block, args.output, args.threads)
         log = read_log(Path(args.output) / LOG)
         results = evaluate(log, read_markers(Path(args.output) / MARKERS), read_limits(log))
-        shown = command.replace(str(deck()), f"$PDK_ROOT/ihp-sg13g2/{DECK}").replace(f"{Path.cwd()}/", "")
+        shown = shown_command(command, Path.cwd())
         text = report(args.block, gds, log, results, shown)
         out = Path(args.report)
         out.parent.mkdir(parents=True, exist_ok=True)

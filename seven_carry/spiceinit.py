@@ -114,25 +114,23 @@ def _check(deck, folder, output, returncode):
         raise SpiceError(f"ngspice on {deck.name} exited with {returncode}: {detail}")
 
 
-def run(deck, folder, pdk_root=None, timeout=600):
+def run(deck, folder, pdk_root=None):
     """Run deck with ngspice -b in folder and return its output.
 
     The folder is created when missing and receives the .spiceinit and
-    ngspice.log. Paths inside the deck are taken relative to the deck.
+    ngspice.log. Paths inside the deck are taken relative to the deck. No
+    time limit is set, because a run is bounded by ngspice's own iteration
+    limits and each caller bounds its searches by a count of rounds.
     """
     deck, folder, environment = _prepare(deck, folder, pdk_root)
-    try:
-        result = subprocess.run([NGSPICE, "-b", str(deck)], cwd=folder, env=environment,
-                                stdin=subprocess.DEVNULL, capture_output=True, text=True,
-                                timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise SpiceError(f"ngspice on {deck.name} did not finish within {timeout} s") from None
+    result = subprocess.run([NGSPICE, "-b", str(deck)], cwd=folder, env=environment,
+                            stdin=subprocess.DEVNULL, capture_output=True, text=True)
     _check(deck, folder, result.stdout + result.stderr, result.returncode)
     return result.stdout
 
 
 def run_timed(deck, folder, pdk_root=None):
-    """As run, with no time limit, returning (output, CPU seconds of the ngspice process)."""
+    """As run, returning (output, CPU seconds of the ngspice process)."""
     deck, folder, environment = _prepare(deck, folder, pdk_root)
     output = folder / "ngspice.out"
     with open(output, "w") as stream:

@@ -100,6 +100,33 @@ def test_edge_that_never_settles_fails_after_the_last_doubling(tmp_path, monkeyp
 
 
 # ------------------------------------------------------------------------------
+# Driver ports
+# ------------------------------------------------------------------------------
+
+def header_with_driver(tmp_path, driver):
+    netlists = {compare.DRIVER: CASES / "compare" / driver, "INV_1": CASES / "compare" / "INV_1.spice"}
+    return compare.Bench(inverter(), VDD, tmp_path, tmp_path, StuckRunner(), netlists=netlists).header()
+
+
+def test_driver_ports_map_by_name(tmp_path):
+    lines = header_with_driver(tmp_path, "driver_reordered.spice")
+    assert f"xdriver_a vss driven_a vdd drive_a {compare.DRIVER}" in lines
+
+
+def test_driver_with_other_port_names_fails_in_one_line(tmp_path):
+    with pytest.raises(CompareError) as error:
+        header_with_driver(tmp_path, "driver_other_ports.spice")
+    message = str(error.value)
+    assert "\n" not in message
+    assert message.startswith(f"driver {compare.DRIVER} has no port A, Y")
+
+
+def test_driver_with_a_port_the_bench_lacks_fails(tmp_path):
+    with pytest.raises(CompareError, match=f"driver {compare.DRIVER} has ports EN that the bench does not drive"):
+        header_with_driver(tmp_path, "driver_extra_port.spice")
+
+
+# ------------------------------------------------------------------------------
 # Worst and mean
 # ------------------------------------------------------------------------------
 

@@ -240,7 +240,7 @@ def make_datasheets(values):
     """Dry run of make datasheets with the values table at another path."""
     environment = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
     return subprocess.run(["make", "-n", "-C", str(REPO), "datasheets", f"VALUES={values}"], env=environment,
-                          capture_output=True, text=True, timeout=60)
+                          capture_output=True, text=True)
 
 
 def test_make_datasheets_needs_signoff_values(tmp_path):
@@ -386,7 +386,7 @@ def test_picture_without_gds_fails(tmp_path):
     with pytest.raises(DatasheetError, match=r"INV_1\.gds is missing; run make gds"):
         datasheet.picture("INV_1", tmp_path / "INV_1.png", tmp_path)
     run = subprocess.run([sys.executable, "-m", "seven_carry.datasheet", "--cell", "INV_1", "--root", str(tmp_path),
-                          "--picture", str(tmp_path / "INV_1.png")], cwd=REPO, capture_output=True, text=True, timeout=60)
+                          "--picture", str(tmp_path / "INV_1.png")], cwd=REPO, capture_output=True, text=True)
     assert run.returncode == 1 and "gds is missing" in run.stderr
     assert not (tmp_path / "INV_1.png").exists()
 

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import re
+import shlex
 
 import klayout.db as db
 import pytest
@@ -362,3 +363,13 @@ def test_run_on_a_small_layout(tmp_path, pdk_root):
     assert found["AFil.g"].density == pytest.approx(16.0) and found["AFil.g"].verdict == FAIL
     assert found["M1.k"].density == pytest.approx(100.0) and found["M1.k"].verdict == FAIL
     assert found["M1Fil.h"].verdict == OPEN
+
+
+@pytest.mark.parametrize("threads", [1, 2, 8])
+def test_shown_command_is_the_same_on_every_host(tmp_path, pdk_root, threads):
+    root = tmp_path / "clone"
+    command = shlex.join(["klayout", "-b", "-r", str(density.deck()), "-rd", f"input={root}/build/block/adders/6_final.gds",
+                          "-rd", "topcell=adders", "-rd", f"log={root}/build/density/density.log", "-rd", f"threads={threads}"])
+    assert density.shown_command(command, root) == (
+        f"klayout -b -r $PDK_ROOT/ihp-sg13g2/{density.DECK} -rd input=build/block/adders/6_final.gds "
+        "-rd topcell=adders -rd log=build/density/density.log")

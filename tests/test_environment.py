@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_environment.py   Makefile checks of PDK_ROOT
+# test_environment.py   Makefile checks of PDK_ROOT and FLOW_HOME
 # ------------------------------------------------------------------------------
 
 import os
@@ -55,3 +55,44 @@ def test_kit_of_environment(pdk_root):
     result = dry_run(pdk_root)
     assert result.returncode == 0, result.stderr
     assert "-m seven_carry.spiceinit -o build/spice/.spiceinit" in result.stdout
+
+
+# ------------------------------------------------------------------------------
+# FLOW_HOME
+# ------------------------------------------------------------------------------
+
+def block_dry_run(flow_home, pdk_root):
+    environment = {key: value for key, value in os.environ.items()
+                   if key not in MAKE_VARIABLES and key != "FLOW_HOME"}
+    environment["PDK_ROOT"] = str(pdk_root)
+    if flow_home is not None:
+        environment["FLOW_HOME"] = str(flow_home)
+    return subprocess.run(["make", "-B", "-n", "-C", str(REPO), "block"], env=environment,
+                          capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("value", [None, "", "   "])
+def test_flow_home_unset_stops_the_block_rules(pdk_root, value):
+    result = block_dry_run(value, pdk_root)
+    assert result.returncode == 2
+    lines = [line for line in result.stderr.splitlines() if line.strip()]
+    assert len(lines) == 1
+    assert lines[0].endswith("FLOW_HOME is not set; point it at the flow folder of OpenROAD-flow-scripts.  Stop.")
+    assert "seven_carry.platform" not in result.stdout
+
+
+def test_flow_home_without_flow_stops_the_block_rules(pdk_root, tmp_path):
+    result = block_dry_run(tmp_path, pdk_root)
+    assert result.returncode == 2
+    assert f"FLOW_HOME ({tmp_path}) holds no OpenROAD-flow-scripts flow.  Stop." in result.stderr
+    assert "seven_carry.platform" not in result.stdout
+
+
+def test_flow_home_unset_leaves_the_library_rules(pdk_root):
+    environment = {key: value for key, value in os.environ.items()
+                   if key not in MAKE_VARIABLES and key != "FLOW_HOME"}
+    environment["PDK_ROOT"] = str(pdk_root)
+    result = subprocess.run(["make", "-B", "-n", "-C", str(REPO), "spiceinit"], env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "FLOW_HOME" not in result.stderr

@@ -176,8 +176,3 @@ def test_ngspice_not_on_path(pdk_root, monkeypatch, tmp_path):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(SpiceError, match=r"ngspice is not on PATH"):
         spiceinit.run(SPICE / "inverter.cir", tmp_path / "run")
-
-
-def test_timeout(pdk_root, tmp_path):
-    with pytest.raises(SpiceError, match=r"did not finish within"):
-        spiceinit.run(SPICE / "inverter.cir", tmp_path / "run", timeout=0.001)

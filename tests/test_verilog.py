@@ -111,9 +111,9 @@ def simulate(folder, models, text, specify=True):
     (folder / "bench.v").write_text(text)
     flags = ["-g2005", "-Wall"] + (["-gspecify"] if specify else [])
     compiled = subprocess.run([iverilog, *flags, "-o", "bench.vvp", "bench.v", *map(str, models)],
-                              cwd=folder, capture_output=True, text=True, timeout=60)
+                              cwd=folder, capture_output=True, text=True)
     assert compiled.returncode == 0 and not compiled.stdout + compiled.stderr, compiled.stdout + compiled.stderr
-    run = subprocess.run([vvp, "-n", "bench.vvp"], cwd=folder, capture_output=True, text=True, timeout=60)
+    run = subprocess.run([vvp, "-n", "bench.vvp"], cwd=folder, capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
     result = re.search(r"^RESULT checks=(\d+) errors=(\d+)$", run.stdout, re.M)
     assert result, f"the bench printed no result:\n{run.stdout}{run.stderr}"
@@ -197,7 +197,7 @@ def test_command_line_writes_committed_model(cell, tmp_path):
     out = tmp_path / "verilog" / f"{cell}.v"
     run = subprocess.run([sys.executable, "-m", "seven_carry.verilog", "--cell", cell,
                           "--cdl", f"cells/{cell}/{cell}.cdl", "--liberty", str(built_liberty()), "-o", str(out)],
-                         cwd=ROOT, capture_output=True, text=True, timeout=60)
+                         cwd=ROOT, capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
     assert out.read_text() == (ROOT / "cells" / cell / f"{cell}.v").read_text()
 

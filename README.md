@@ -57,7 +57,7 @@ The tests and the sign-off are run with
 
     make check
 
-which checks that the tools are on PATH, builds the library and the blocks, and then runs `make signoff`, `make density`, `make compare`, `make datasheets`, `make pages` and `make test` in that order. A failing step after the build does not stop the later ones, and the target fails if any step failed. Each step's time is printed and kept in `build/check_times.txt`, and `make pages` fails when the datasheets or the comparison page that this run wrote differ from the committed pages. `make signoff` runs `signoff run` on `JOBS` cores for each configuration: `signoff/seven_carry.toml` signs off the library and its routed adders block, and `signoff/rca4.toml` signs off the routed RCA4 as an analog block, with drc, lvs, pex, a sum bench at every corner and the supply-sweep search at tt. Each run has its own last line.
+which checks that the tools are on PATH, builds the library and the blocks, and then runs `make signoff`, `make density`, `make compare`, `make datasheets`, `make pages` and `make test` in that order. A failing step after the build does not stop the later ones, and the target fails if any step failed. Each step's time is printed and kept in `build/check_times.txt`, and `make pages` fails when the datasheets, the comparison page or the density report that this run wrote differ from the committed pages. `make signoff` runs `signoff run` on `JOBS` cores for each configuration: `signoff/seven_carry.toml` signs off the library and its routed adders block, and `signoff/rca4.toml` signs off the routed RCA4 as an analog block, with drc, lvs, pex, a sum bench at every corner and the supply-sweep search at tt. Each run has its own last line.
 
 The datasheets in `doc/datasheets` and their layout pictures in `build/datasheets` are written by
 
