@@ -39,7 +39,7 @@ SCHEMATICS := build/schematic/rca4.cdl
 SIGNOFF  := seven_carry rca4
 DENSITY_BLOCK ?= adders
 
-.PHONY: all gds lef verilog spiceinit extract lib platform block density compare views datasheets check test signoff pages tools clean
+.PHONY: all gds lef verilog spiceinit extract lib platform block density compare views datasheets check test signoff pages tools clean solve
 .SECONDEXPANSION:
 
 all: gds lef verilog spiceinit
@@ -70,11 +70,18 @@ $(GDS) $(LEF) $(VERILOG) build/spice/.spiceinit $(LIB) $(PLATFORM) $(SCHEMATICS)
 # Views
 # ------------------------------------------------------------------------------
 
-DRAWING  := seven_carry/layout.py seven_carry/template.py seven_carry/rules.py seven_carry/layers.py seven_carry/cellgen.py \
-            seven_carry/route.py seven_carry/pcells/*.py
+DRAWING  := seven_carry/layout.py seven_carry/template.py seven_carry/rules.py seven_carry/layers.py seven_carry/islands.py \
+            seven_carry/route.py seven_carry/pcells/*.py seven_carry/cellgen/*.py
 
-build/gds/%.gds: cells/$$*/$$*.py $(DRAWING)
+# A generated cell is drawn from its committed solution, which make never writes
+build/gds/%.gds: cells/$$*/$$*.py $$(wildcard cells/$$*/$$*.place) $(DRAWING)
 	$(PYTHON) $< $@
+
+# The width search of one generated cell, at design time; LABELS names the inner
+# nets that the benches probe
+solve: | $(VENV)/.installed
+	@[ -n "$(CELL)" ] || { echo "make solve needs CELL=NAME"; exit 1; }
+	$(PYTHON) -m seven_carry.cellgen $(CELL) $(addprefix --label ,$(LABELS))
 
 build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl seven_carry/lef.py
 	$(PYTHON) -m seven_carry.lef --gds $< --cdl cells/$*/$*.cdl -o $@
@@ -168,8 +175,8 @@ $(error $(VALUES) is missing; run make signoff before make datasheets)
 endif
 endif
 
-doc/datasheets/%.rst: $(LIB) build/lef/%.lef cells/$$*/$$*.cdl $(VALUES) signoff/seven_carry.toml \
-                      seven_carry/datasheet.py seven_carry/tables.py seven_carry/functions.py
+doc/datasheets/%.rst: $(LIB) build/lef/%.lef cells/$$*/$$*.cdl $$(wildcard cells/$$*/$$*.place) $(VALUES) \
+                      signoff/seven_carry.toml seven_carry/datasheet.py seven_carry/tables.py seven_carry/functions.py
 	$(PYTHON) -m seven_carry.datasheet --cell $* -o $@
 
 build/datasheets/%.png: build/gds/%.gds build/lef/%.lef seven_carry/datasheet.py

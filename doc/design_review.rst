@@ -141,7 +141,14 @@ The cases below were found while the cells were drawn and signed off, and each c
      - The row is removed, because signoff ``routed`` runs ``sg13g2_maximal.drc`` on the adders block and reported Slt.c.M1 to Slt.c.TM2 with no error in ``signoff run signoff/seven_carry.toml`` (``build/signoff/seven_carry/routed/extra.log``). ``make density`` runs ``density.drc`` alone, so its Slt.i rows do not cover such a plate.
    * - Selects of the DCVSL networks
      - In XOR2_DCVSL_1 as drawn first, A and BN gate P and A and B gate PN, so at A = 0, B = 1 and at A = B = 0 one DCVSL node has no conducting NMOS and rises through its keeper alone. On the comparison bench that gave 2.03 times the worst delay of sg13g2_xor2_1 with sg13g2_xnor2_1 at 1.2 V and 52 times at 0.6 V.
-     - ``python -m seven_carry.sizing --study`` (Section 8 of ``doc/sizing.rst``) found that an A inverter, with A and AN selecting both nodes, turns on one NMOS on each node in every state and brings the schematic to 1.06, 0.94 and 1.33 times the pair's worst delay, mean energy and worst delay at 0.6 V, with the keeper headroom unchanged. The new schematic is not drawn yet, because the grid router of ``seven_carry/cellgen.py`` found no legal wiring for it, so the cell and its ``compare:`` rows in ``signoff/pending`` stay as they are.
+     - ``python -m seven_carry.sizing --study`` (Section 8 of ``doc/sizing.rst``) found that an A inverter, with A and AN selecting both nodes, turns on one NMOS on each node in every state and brings the schematic to 1.06, 0.94 and 1.33 times the pair's worst delay, mean energy and worst delay at 0.6 V, with the keeper headroom unchanged. The new schematic is not drawn yet, because the grid router of ``seven_carry/islands.py`` (then ``seven_carry/cellgen.py``) found no legal wiring for it, so the cell and its ``compare:`` rows in ``signoff/pending`` stay as they are.
+
+   * - Shapes joined across a chain
+     - The exact model first refused every pair of shapes closer than the spacing and not touching, so a pad, a jog and the gate it reaches, or a wire of three lane segments, were refused although the drawing merges them into one legal polygon.
+     - Such a pair is legal on one net when the chain of segments between them is drawn on that net and what each holds outside the chain keeps the spacing from the other on the same side. A probe of the kit's deck (``tests/test_cellgen.py::test_only_a_one_sided_notch_fails_the_kit_deck``) reported Gat.b only for two pads 40 nm apart on one side of a jog, and nothing for a pad and a gate cap 136 nm apart across it, nor for Metal1 114 nm apart across a wire.
+   * - Gate contacts beside drain wires
+     - Under the exact model, a gate contact one lane from a diffusion column whose wire crosses the gap is 95 nm from that wire, under ``M1_b``. In every XOR2_DCVSL_1 placement tried at 11 to 18 sites, an output or a DCVSL node needed such a wire next to a gate contact of another net, and the routing was proven infeasible. The hand drawing widens the diffusion between such gates (0.72 um against 0.38 um) and raises the keepers, which the model's single lane pitch and band-aligned devices cannot do.
+     - The model does not yet hold the committed XOR2_DCVSL_1; ``tests/test_cellgen.py::test_known_xor_layout_is_found`` is a listed miss (Section 5). The widths and statuses are given in the closing note of the exact placer and router issue.
 
 3 Cases of the second review
 ============================
@@ -209,7 +216,62 @@ A second review read the plan and the specification and raised the cases below. 
      - ``doc/results/kit_comparison.rst``, Section 3.1, written by ``make compare`` in ``make check``: INV_1 has 0.778 of the area, 0.972 of the mean energy and 1.02 of the worst delay of sg13g2_inv_1 at 1.2 V, and all three targets are met.
 
 
-4 Listed misses
+4 Cases of the fourth review
+============================
+
+The fourth review read the plan of the exact placer and router (Section 4.5 of the plan) and raised the cases below. Each is entered here with its severity, the fix in ``seven_carry/cellgen``, and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Row
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - Spacing held only between nets let a same-net notch, two Via1 one 0.34 um step apart and a Metal1 shape under ``M1_d`` through.
+     - serious
+     - Every element is drawn as its footprint, and each pair of elements is related once from its rectangles: a clash may never be drawn, a merge only on one net, whatever the nets. Cuts keep their spacing whatever the nets. An element under a layer's area rule must merge with one that brings the pair over it.
+     - ``tests/test_cellgen.py``: ``test_same_net_notch_is_refused``, ``test_two_vias_one_grid_step_apart_clash_on_one_net``, ``test_no_two_via_elements_closer_than_the_rule_go_together`` and ``test_small_merged_metal1_shape_is_refused``; signoff ``drc`` of INV_1 drawn from the model.
+   * - U2
+     - A grid at its own pitch misses the template's pin crossings.
+     - serious
+     - Pins are elements at every crossing of a template Metal1 track and a Metal2 track, each joined to the nearest lane.
+     - ``test_every_pin_position_of_the_template_is_an_element`` and ``test_every_pin_position_of_the_inverter_routes``; signoff ``lef`` and ``routed``.
+   * - U3
+     - A column whose two gates carry different nets has no room for a gate contact, and PCells drawn beside the model escape it.
+     - serious
+     - A gate contact under a gate cap of another net clashes with it, gates leave such a column by jogs, and every shape is drawn from the solution with the PCells drawing only the finger sets and their contact windows.
+     - ``test_mixed_column_takes_no_gate_contact`` and ``test_mixed_column_gates_leave_by_jogs``; signoff ``drc`` and ``lvs`` of INV_1. The transmission-gate and mirror cells are not drawn yet (``unbuilt:FA_MIR_1``, ``unbuilt:FA_TG_1``).
+   * - U4
+     - A planted fault that edits a generated cell's CDL stops at the hash check.
+     - serious
+     - A fault in a generated cell edits its CDL and its ``.place`` together, with the patched CDL's hash.
+     - Covered by the next issue, which draws XOR2_DCVSL_1 from the model and rewrites its keeper fault; the faults of this change patch hand-drawn cells only.
+   * - U5
+     - A hash over the CDL and rules alone lets a template or generator change pass.
+     - minor
+     - The hash covers the CDL, every rule value, the template values, the generator version and the OR-Tools version.
+     - ``test_committed_solution_replays_in_the_current_model`` and ``test_stale_missing_or_garbled_solution_stops_the_drawing``.
+   * - U6
+     - Re-solving repeats only on one OR-Tools build.
+     - minor
+     - ``ortools`` is pinned in ``requirements.txt`` and named in each header; one worker and a fixed seed.
+     - ``test_inverter_solved_afresh_equals_the_committed_solution``.
+   * - U7
+     - The generation budget did not match the width search.
+     - minor
+     - At most 200 placements a width, 10 deterministic units a routing and 8 widths a cell (``seven_carry/cellgen/search.py``, ``Limits``); a placement past the limit leaves its width undecided.
+     - ``test_placement_limit_just_past_leaves_the_width_undecided`` and the closing note's table of widths.
+   * - U8
+     - No Metal2 OBS in the plan's LEF.
+     - minor
+     - Every Metal2 shape inside a cell is covered by an OBS (``seven_carry/lef.py``).
+     - Signoff ``lef``. INV_1 uses no Metal2.
+
+5 Listed misses
 ===============
 
 The test cases below fail today. Each stays in the suite as a strict expected failure, which does not fail CI, until its cause is fixed.

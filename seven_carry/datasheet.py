@@ -13,6 +13,7 @@ import tomllib
 from pathlib import Path
 
 from . import characterise, tables
+from .cellgen import placefile
 from .characterise import LIMITS, CharacteriseError, corners
 from .functions import FUNCTIONS
 from .lef import LefError, pininfo
@@ -26,6 +27,7 @@ GDS      = "build/gds/{cell}.gds"
 CDL      = "cells/{cell}/{cell}.cdl"
 NETLIST  = "build/extracted/{cell}.spice"
 PICTURE  = "build/datasheets/{cell}.png"
+PLACE    = "cells/{cell}/{cell}.place"
 PAGES    = "doc/datasheets"
 CONFIG   = "signoff/seven_carry.toml"
 VALUES   = "build/signoff/seven_carry/spec/values.csv"
@@ -341,11 +343,28 @@ def _area(sources):
             f"{LEF.format(cell=cell)} (``make lef``, seven_carry/lef.py on {GDS.format(cell=cell)}).", ""]
 
 
-def _layout(sources):
+def _layout(sources, root="."):
     cell = sources.cell
-    return [f"The picture is drawn from {GDS.format(cell=cell)} with the kit's layer colours by ``make datasheets``, "
-            f"which writes it to {PICTURE.format(cell=cell)}. It is not committed.", "",
-            f".. image:: {os.path.relpath(PICTURE.format(cell=cell), PAGES)}", f"   :alt: layout of {cell}", ""]
+    lines = [f"The picture is drawn from {GDS.format(cell=cell)} with the kit's layer colours by ``make datasheets``, "
+             f"which writes it to {PICTURE.format(cell=cell)}. It is not committed.", "",
+             f".. image:: {os.path.relpath(PICTURE.format(cell=cell), PAGES)}", f"   :alt: layout of {cell}", ""]
+    place = Path(root) / PLACE.format(cell=cell)
+    if not place.is_file():
+        return lines
+    solution = placefile.read(place, cell)
+    proven = "none" if solution.infeasible is None else f"{solution.infeasible} sites"
+    lines += [f"The layout is placed and routed by the exact model of seven_carry/cellgen, whose solution "
+              f"{PLACE.format(cell=cell)} was written by ``make solve CELL={cell}``. Its figures are listed below.", "",
+              table(["Item", "Value"], [["Width", f"{solution.sites} sites"],
+                                        ["Floor of the rules", f"{solution.floor} sites"],
+                                        ["Largest width proven infeasible", proven],
+                                        ["Metal2 tracks used", f"{solution.tracks} of {solution.sites}"],
+                                        ["Solver status", solution.status]]),
+              "Every width that the search tried is listed below with its deterministic time.", "",
+              table(["Sites", "Status", "Placements", "Deterministic time"],
+                    [[str(width.sites), width.status, str(width.placements), f"{width.deterministic_time:.2f}"]
+                     for width in solution.widths])]
+    return lines
 
 
 FALLING_OR_RISING = {"cell_rise": "rising", "cell_fall": "falling"}
@@ -450,7 +469,7 @@ def page(cell, root="."):
              f"{cell} is {DESCRIPTIONS[cell]}. It is {sites} site{'s' if sites != 1 else ''} wide on the "
              f"{ROW_HEIGHT:g} um row of seven_carry.", ""]
     sections = [("Function", _function(sources)), ("Pins", _pins(sources)), ("Area", _area(sources)),
-                ("Layout", _layout(sources)), ("Timing", _timing(sources)), ("Energy", _energy(sources)),
+                ("Layout", _layout(sources, root)), ("Timing", _timing(sources)), ("Energy", _energy(sources)),
                 ("Leakage", _leakage(sources, root)), ("Specification", _specification(sources))]
     for number, (title, body) in enumerate(sections, 1):
         lines += heading(f"{number} {title}") + body
@@ -511,7 +530,7 @@ def main(argv=None):
             out = Path(args.output)
             out.parent.mkdir(parents=True, exist_ok=True)
             out.write_text(text)
-    except (DatasheetError, OSError) as error:
+    except (DatasheetError, OSError, placefile.PlaceError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     return 0

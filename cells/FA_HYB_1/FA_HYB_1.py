@@ -2,7 +2,7 @@
 # FA_HYB_1.py   layout of the hybrid-CMOS full adder
 # ------------------------------------------------------------------------------
 
-from seven_carry import cellgen
+from seven_carry import islands
 from seven_carry.layout import main
 
 # ------------------------------------------------------------------------------
@@ -33,7 +33,7 @@ GATES = {
 # ------------------------------------------------------------------------------
 # Placement: islands of one activ, as (first column, tokens)
 # ------------------------------------------------------------------------------
-# Tokens as cellgen.Plan.island reads them
+# Tokens as islands.Plan.island reads them
 
 NMOS = [
     (1,  "S MNS VSS"),
@@ -60,11 +60,11 @@ LABELS = ("P", "PN", "SN", "CN", "BN", "CIN")
 # stage unresolved at every placement tried, from 22 to 41 sites. Seed 7:
 # with MNB at 0.64 um the default seed ended with two conflicts, and seed 3
 # also routes but takes 140 s against 88 s.
-SPEC = cellgen.Spec("FA_HYB_1", WIDTHS, GATES, NMOS, PMOS, PINS, LABELS, seed=7, cost_metal2=10.0)
+SPEC = islands.Spec("FA_HYB_1", WIDTHS, GATES, NMOS, PMOS, PINS, LABELS, seed=7, cost_metal2=10.0)
 
 
 def draw():
-    return cellgen.draw(SPEC)
+    return islands.draw(SPEC)
 
 
 if __name__ == "__main__":

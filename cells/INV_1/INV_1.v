@@ -11,7 +11,7 @@ module INV_1 (A, Y);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.0737516, 0.0705086);
+    (A => Y) = (0.0734147, 0.070223);
   endspecify
 endmodule
 `endcelldefine

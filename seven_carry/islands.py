@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# cellgen.py   row cells placed by islands and wired by the grid router
+# islands.py   row cells placed by islands and wired by the grid router
 # ------------------------------------------------------------------------------
 """A cell from a table of islands: devices of one activ in a row of columns.
 

@@ -29,6 +29,12 @@ On a fresh machine, with `PDK_ROOT` and `FLOW_HOME` set, the library is built wi
 
 and then checked with `make check`. The first Python step creates the virtual environment `build/venv` from `requirements.txt`, so these two commands are all the set-up that the build needs.
 
+The logic cells that carry a `cells/CELL/CELL.place` are placed and routed by the exact CP-SAT model of `seven_carry/cellgen` (OR-Tools, pinned in `requirements.txt`). The model runs at design time only, with
+
+    make solve CELL=INV_1
+
+which steps the width up from the floor that the rules set until a placement routes, on one worker with a fixed seed and deterministic limits, and writes `cells/CELL/CELL.place`. Its header holds a hash of the CDL, the rule values, the template values and the OR-Tools version, and `make` draws the GDS from the committed file without solving. The build stops with a one-line message when the file is missing, garbled or stale. `LABELS="P PN"` names inner nets that the benches probe.
+
 Liberty at the three corners of `signoff/seven_carry.limits.toml` is written to `build/lib` by
 
     make lib
@@ -74,7 +80,9 @@ The source tree is laid out as below.
 | Folder | Contents |
 |--------|----------|
 | `seven_carry/` | row template, rule reader, layer table, PCells, layout helpers, LEF and Verilog writers, spiceinit, characteriser, Liberty writer and reader, datasheet writer, platform assembly, checks of placed blocks, block schematic writer, supply-sweep search, density deck runner, comparison bench |
-| `cells/CELL/` | hand-written schematic `CELL.cdl`, layout script `CELL.py`, generated Verilog `CELL.v` with specify |
+| `seven_carry/cellgen/` | exact placer and router of the logic cells: lane grid, placement enumeration, candidate shapes and their pair rules, routing model, width search, `.place` files, drawing |
+| `seven_carry/islands.py` | the island placer and grid router that still draws FA_HYB_1 |
+| `cells/CELL/` | hand-written schematic `CELL.cdl`, layout script `CELL.py`, generated solution `CELL.place` of a logic cell drawn by the model, generated Verilog `CELL.v` with specify |
 | `lef/` | generated LEF of each cell and of the site |
 | `platform/` | OpenROAD-flow-scripts platform of the 2.94 um row: settings, tracks, taps, supply grid and the hooks that keep netlists fixed |
 | `blocks/NAME/` | structural Verilog, SDC and flow settings of each block |
