@@ -146,9 +146,15 @@ The cases below were found while the cells were drawn and signed off, and each c
    * - Shapes joined across a chain
      - The exact model first refused every pair of shapes closer than the spacing and not touching, so a pad, a jog and the gate it reaches, or a wire of three lane segments, were refused although the drawing merges them into one legal polygon.
      - Such a pair is legal on one net when the chain of segments between them is drawn on that net and what each holds outside the chain keeps the spacing from the other on the same side. A probe of the kit's deck (``tests/test_cellgen.py::test_only_a_one_sided_notch_fails_the_kit_deck``) reported Gat.b only for two pads 40 nm apart on one side of a jog, and nothing for a pad and a gate cap 136 nm apart across it, nor for Metal1 114 nm apart across a wire.
+   * - Metal1 on the Metal2 tracks
+     - The plan runs vertical Metal1 on every Metal2 track as well as on the lanes. The tracks (0.48 um pitch) and the lanes (0.255 um) fall as close as 30 nm apart, so a wire along a row was cut into pieces of 30 to 255 nm, and no two neighbouring pieces reached ``M1_d`` together. In one XOR2_DCVSL_1 placement at 12 sites, net P routed alone only with the area rule left out.
+     - Metal1 runs on the lanes and on one lane at each cell edge, outside the first diffusion column. A pin or a Via1 on a Metal2 track is drawn on the track and joins the row at the nearest lane, where its pad merges with the wire (``seven_carry/cellgen/catalogue.py``). Every crossing of the template's tracks stays a pin position (``test_every_pin_position_of_the_template_is_an_element``).
+   * - Gate caps in the gap
+     - A jog along the low poly row (0.98 to 1.11 um) met an NMOS gate whose cap ends at ``Gat_c`` (1.09 um) over less than ``Gat_a``, and a jog along the high row (1.37 to 1.50 um) missed a PMOS cap that starts at 1.39 um, so the model refused both joints.
+     - The gap-side cap of every gate reaches across its poly row: 0.20 um on both bands, or the ``Gat_e`` length where that is longer (0.215 um on the 0.30 um keepers). INV_1 is drawn with these caps and passes signoff ``drc``.
    * - Gate contacts beside drain wires
-     - Under the exact model, a gate contact one lane from a diffusion column whose wire crosses the gap is 95 nm from that wire, under ``M1_b``. In every XOR2_DCVSL_1 placement tried at 11 to 18 sites, an output or a DCVSL node needed such a wire next to a gate contact of another net, and the routing was proven infeasible. The hand drawing widens the diffusion between such gates (0.72 um against 0.38 um) and raises the keepers, which the model's single lane pitch and band-aligned devices cannot do.
-     - The model does not yet hold the committed XOR2_DCVSL_1; ``tests/test_cellgen.py::test_known_xor_layout_is_found`` is a listed miss (Section 5). The widths and statuses are given in the closing note of the exact placer and router issue.
+     - Under the exact model, a gate contact one lane from a diffusion column whose wire crosses the gap is 95 nm from that wire, under ``M1_b``. In the XOR2_DCVSL_1 placements that the search routed at 11 to 18 sites, an output or a DCVSL node needed such a wire beside a gate contact of another net, and each routing was proven infeasible. The committed drawing widens the diffusion between such gates (0.72 um against 0.38 um), raises MPB and the keepers off the band edge, and uses no Metal2.
+     - The catalogue accepts a shared diffusion widened to two lanes, with its one contact on either lane (``test_widened_diffusion_is_one_terminal``), but the placement model does not enumerate it. With the committed drawing's device order and the DCVSL diffusion widened, the routing is still proven infeasible at 17 sites: P and A are left without a row, because only the through track and the lower PMOS track run across the cell. ``tests/test_cellgen.py::test_known_xor_layout_is_found`` is a listed miss (Section 5), and ``unbuilt:XOR2_DCVSL_1_model`` holds the cell.
 
 3 Cases of the second review
 ============================
@@ -219,7 +225,7 @@ A second review read the plan and the specification and raised the cases below. 
 4 Cases of the fourth review
 ============================
 
-The fourth review read the plan of the exact placer and router (Section 4.5 of the plan) and raised the cases below. Each is entered here with its severity, the fix in ``seven_carry/cellgen``, and the test or run that covers it.
+The fourth review of the plan, on the exact placer and router of its Section 4.5, raised the cases below. Each is entered here with its severity, the fix in ``seven_carry/cellgen``, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -249,7 +255,7 @@ The fourth review read the plan of the exact placer and router (Section 4.5 of t
      - A planted fault that edits a generated cell's CDL stops at the hash check.
      - serious
      - A fault in a generated cell edits its CDL and its ``.place`` together, with the patched CDL's hash.
-     - Covered by the next issue, which draws XOR2_DCVSL_1 from the model and rewrites its keeper fault; the faults of this change patch hand-drawn cells only.
+     - Not built yet: the keeper fault is rewritten when XOR2_DCVSL_1 is drawn from the model (``unbuilt:XOR2_DCVSL_1_model``). The faults of this change patch hand-drawn cells only.
    * - U5
      - A hash over the CDL and rules alone lets a template or generator change pass.
      - minor
@@ -282,5 +288,7 @@ The test cases below fail today. Each stays in the suite as a strict expected fa
 
    * - Test
      - Miss
+   * - ``test_cellgen.py::test_known_xor_layout_is_found``
+     - The exact model does not route the committed XOR2_DCVSL_1 schematic in the device order of its hand drawing at 17 sites, although the drawing holds it in 17. The model has one contact row in the gap, devices at the band edges, Metal1 on the lanes and at the cell edges only, and no poly inside the bands, while the drawing routes poly under its raised keepers and Metal1 between the lanes (Section 2).
    * - ``test_template.py::test_drawn_gate_contact_clear_of_through_track``
      - ``RowCell.gate_contact`` puts the Metal1 end caps of a gate contact above and below it, so the metal reaches y = 1.26 um and a wire on the through track at y = 1.47 um is 0.13 um away, under ``M1_b``. The template's budget assumes end caps to the sides. No landed cell routes another net on the through track over a gate contact.

@@ -237,21 +237,35 @@ def test_mixed_column_gates_leave_by_jogs():
 # The committed XOR2_DCVSL_1 as a known layout
 # ------------------------------------------------------------------------------
 
-def slot(number):
-    return 2 * number + 1
-
-
-@pytest.mark.xfail(strict=True, reason="listed miss: the hand drawing widens the diffusion beside gate contacts "
-                                       "and raises the keepers, which the model cannot do")
-def test_known_xor_layout_is_found():
-    # the committed drawing's order: MNX and MNB, the four DCVSL NMOS, MNXN, with the keepers apart
+def xor_like_the_committed_drawing():
+    """XOR2_DCVSL_1 in the device order of its committed drawing, the DCVSL diffusion widened by one lane."""
     netlist = cdl.read(REPO / "cells" / "XOR2_DCVSL_1" / "XOR2_DCVSL_1.cdl")
     placement = Placement((
-        ("MNB", slot(1), 0), ("MPB", slot(4), 1), ("MNP1", slot(6), 1), ("MNP2", slot(5), 0), ("MNN1", slot(3), 0),
-        ("MNN2", slot(4), 1), ("MPP", slot(2), 0), ("MPN", slot(7), 0), ("MNX", slot(0), 1), ("MPX", slot(0), 1),
-        ("MNXN", slot(9), 1), ("MPXN", slot(9), 1)), 0)
-    catalogue = Catalogue(netlist, placement, 17, template(), rules())
-    assert Router(catalogue).solve(10).status in (OPTIMAL, FEASIBLE)
+        ("MNB", 4, 0), ("MPB", 12, 0), ("MNP1", 18, 1), ("MNP2", 15, 0), ("MNN1", 9, 0), ("MNN2", 12, 1),
+        ("MPP", 6, 0), ("MPN", 19, 0), ("MNX", 1, 1), ("MPX", 1, 1), ("MNXN", 23, 0), ("MPXN", 23, 0)), 0)
+    return Catalogue(netlist, placement, 17, template(), rules())
+
+
+def test_widened_diffusion_is_one_terminal():
+    catalogue = xor_like_the_committed_drawing()
+    terminals = catalogue.terminals()
+    assert "dn10" in terminals["PN"] and "dn11" not in terminals["PN"]
+    widened = [e for e in catalogue.elements.values() if e.kind == "contact" and e.vertices[0] == "dn10"]
+    assert {catalogue.contacts[e.name].lane for e in widened} == {10, 11}
+
+
+def test_diffusion_of_two_nets_one_lane_apart_is_refused():
+    netlist = cdl.read(REPO / "cells" / "XOR2_DCVSL_1" / "XOR2_DCVSL_1.cdl")
+    lanes = dict((name, (lane, flip)) for name, lane, flip in xor_like_the_committed_drawing().placement.lanes)
+    lanes["MNN1"] = (9, 1)   # PN then B, so B meets MNN2's PN one lane away
+    with pytest.raises(ValueError, match="too close for a break"):
+        Catalogue(netlist, Placement(tuple((name, *value) for name, value in lanes.items()), 0), 17, template(), rules())
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the committed drawing routes its nets in poly under raised "
+                                       "keepers and in Metal1 off the lanes, which the model cannot do")
+def test_known_xor_layout_is_found():
+    assert Router(xor_like_the_committed_drawing()).solve(10).status in (OPTIMAL, FEASIBLE)
 
 
 # ------------------------------------------------------------------------------

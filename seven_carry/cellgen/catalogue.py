@@ -68,7 +68,7 @@ class Catalogue:
     def _devices(self):
         t, r = self.t, self.r
         self.gates = {"n": {}, "p": {}}       # lane: device
-        self.diffusion = {"n": {}, "p": {}}   # lane: (net, activ bottom, activ top) in nm
+        self.diffusion = {"n": {}, "p": {}}   # lane: (net, activ bottom, activ top in nm, terminal vertex)
         self.activ = {}                       # device: (x1, y1, x2, y2) in nm
         pitch = self.columns.pitch
         for device in self.netlist.devices:
@@ -90,9 +90,21 @@ class Catalogue:
                 held = self.diffusion[band].get(side)
                 if held and held[0] != net:
                     raise ValueError(f"diffusion lane {side} of band {band} joins {held[0]} and {net}")
-                self.diffusion[band][side] = (net, bottom, top)
+                self.diffusion[band][side] = (net, bottom, top, f"d{band}{side}")
             reach = nm(r["Cnt_a"] / 2 + r["Cnt_c"])
             self.activ[device.name] = (self.columns.x(lane - 1) - reach, bottom, self.columns.x(lane + 1) + reach, top)
+
+        # Diffusion lanes one lane apart form one widened column of one net, whose single contact
+        # may sit on either lane; two lanes of different nets that close cannot both be drawn
+        for band in ("n", "p"):
+            lanes = sorted(self.diffusion[band])
+            for first, second in zip(lanes, lanes[1:]):
+                if second != first + 1:
+                    continue
+                one, other = self.diffusion[band][first], self.diffusion[band][second]
+                if one[0] != other[0] or one[1:3] != other[1:3]:
+                    raise ValueError(f"diffusion lanes {first} and {second} of band {band} are too close for a break")
+                self.diffusion[band][second] = (other[0], other[1], other[2], one[3])
 
     def _lanes(self):
         t, r = self.t, self.r
@@ -140,9 +152,11 @@ class Catalogue:
                 _, bottom, _, top = self.activ[device.name]
                 cap = nm(r["Gat_c"])
                 gap_cap = self._gap_cap(device, top - bottom)
+                # the cap covers its poly row of the gap, so a jog along the row meets the gate flush
                 if band == "n":
-                    # the NMOS cap reaches the top of the low poly row, so a jog along it meets the gate flush
                     gap_cap = max(gap_cap, nm(t.nmos_top + r["Gat_d"] + r["Gat_a"]) - top)
+                else:
+                    gap_cap = max(gap_cap, bottom - nm(t.pmos_bottom - r["Gat_d"] - r["Gat_a"]))
                 self.caps[(band, lane)] = gap_cap
                 if band == "n":
                     shape = Rect(layers.GATPOLY, x - length // 2, bottom - cap, x + length // 2, top + gap_cap)
@@ -229,7 +243,7 @@ class Catalogue:
         through_clear = nm(t.through_track) + half + nm(r["M1_b"]) + cover
         self.contacts = {}
         for band in ("n", "p"):
-            for lane, (net, bottom, top) in sorted(self.diffusion[band].items()):
+            for lane, (net, bottom, top, terminal) in sorted(self.diffusion[band].items()):
                 x = self.columns.x(lane)
                 low, high = bottom + enclosure, top - enclosure - size
                 rail = {"n": "VSS", "p": "VDD"}[band] == net
@@ -260,7 +274,7 @@ class Catalogue:
                         y2 = height
                     shapes = [Rect(layers.CONT, x - size // 2, b, x + size // 2, b + size) for b in bottoms]
                     shapes.append(Rect(layers.METAL1, x - half, y1, x + half, y2))
-                    vertices = [f"d{band}{lane}"]
+                    vertices = [terminal]
                     if x in self.lane_index:
                         vertices += [self.m1_vertex(x, y) for y in self.rows if y - half <= y2 and y + half >= y1]
                     if rail:
@@ -474,6 +488,7 @@ class Catalogue:
                 vertex = f"pl{lane}" if band == "n" else f"gp{lane}"
                 if vertex not in found[device.gate]:
                     found[device.gate].append(vertex)
-            for lane, (net, _, _) in sorted(self.diffusion[band].items()):
-                found[net].append(f"d{band}{lane}")
+            for lane, (net, _, _, terminal) in sorted(self.diffusion[band].items()):
+                if terminal not in found[net]:
+                    found[net].append(terminal)
         return dict(found)

@@ -47,18 +47,6 @@ def load(name, root=None):
     return netlist, solution, catalogue
 
 
-def runs(netlist, catalogue, band):
-    """Devices of a band in lane order, grouped where neighbours share a diffusion column."""
-    placed = sorted((catalogue.placement.of(device.name)[0], device) for device in netlist.band(band))
-    groups = []
-    for lane, device in placed:
-        if groups and lane == groups[-1][-1][0] + 2:
-            groups[-1].append((lane, device))
-        else:
-            groups.append([(lane, device)])
-    return groups
-
-
 def draw(name, root=None):
     netlist, solution, catalogue = load(name, root)
     if CELL_SITES.get(name) != solution.sites:
@@ -69,7 +57,8 @@ def draw(name, root=None):
         raise DrawError(f"lane pitch {catalogue.columns.pitch} nm is not half the PCells' gate pitch {t.gate_pitch} um")
     cell.frame()
 
-    # finger sets, with the contact windows that the routing chose
+    # one finger set a device, with the contact windows that the routing chose; neighbours'
+    # activs overlap on their shared diffusion and merge
     chosen = {}
     for elements in solution.nets.values():
         for element in elements:
@@ -77,20 +66,24 @@ def draw(name, root=None):
                 contact = catalogue.contacts[element]
                 chosen[(contact.band, contact.lane)] = contact.window
     reach = r["Cnt_a"] / 2 + r["Cnt_c"]
-    for band in ("n", "p"):
-        for group in runs(netlist, catalogue, band):
-            first = group[0][1]
-            lanes = [group[0][0] - 1] + [lane + 1 for lane, _ in group]
-            windows = []
-            for lane in lanes:
-                window = chosen.get((band, lane))
-                windows.append("-" if window is None else f"{window[0] / NM:g}:{window[1] / NM:g}")
-            x = catalogue.columns.x(lanes[0]) / NM - reach
-            bottom = catalogue.activ[first.name][1] / NM
-            cap = catalogue.caps[(band, group[0][0])] / NM
-            caps = (r["Gat_c"], cap) if band == "n" else (cap, r["Gat_c"])
-            cell.device("MOS", x, bottom, polarity=band, w=first.w, l=first.l, fingers=len(group),
-                        contacts=",".join(windows), poly_below=caps[0], poly_above=caps[1])
+    drawn = set()
+    for device in netlist.devices:
+        lane, _ = catalogue.placement.of(device.name)
+        band = device.band
+        windows = []
+        for side in (lane - 1, lane + 1):
+            window = chosen.get((band, side))
+            if window is None or (band, side) in drawn:
+                windows.append("-")
+            else:
+                windows.append(f"{window[0] / NM:g}:{window[1] / NM:g}")
+                drawn.add((band, side))
+        x = catalogue.columns.x(lane - 1) / NM - reach
+        bottom = catalogue.activ[device.name][1] / NM
+        cap = catalogue.caps[(band, lane)] / NM
+        caps = (r["Gat_c"], cap) if band == "n" else (cap, r["Gat_c"])
+        cell.device("MOS", x, bottom, polarity=band, w=device.w, l=device.l, fingers=1,
+                    contacts=",".join(windows), poly_below=caps[0], poly_above=caps[1])
 
     # routed shapes
     for net, elements in sorted(solution.nets.items()):
