@@ -154,7 +154,7 @@ The cases below were found while the cells were drawn and signed off, and each c
      - The gap-side cap of every gate reaches across its poly row: 0.20 um on both bands, or the ``Gat_e`` length where that is longer (0.215 um on the 0.30 um keepers). INV_1 is drawn with these caps and passes signoff ``drc``.
    * - Gate contacts beside drain wires
      - Under the exact model, a gate contact one lane from a diffusion column whose wire crosses the gap is 95 nm from that wire, under ``M1_b``. In the XOR2_DCVSL_1 placements that the search routed at 11 to 18 sites, an output or a DCVSL node needed such a wire beside a gate contact of another net, and each routing was proven infeasible. The committed drawing widens the diffusion between such gates (0.72 um against 0.38 um), raises MPB and the keepers off the band edge, and uses no Metal2.
-     - The catalogue accepts a shared diffusion widened to two lanes, with its one contact on either lane (``test_widened_diffusion_is_one_terminal``), but the placement model does not enumerate it. With the committed drawing's device order and the DCVSL diffusion widened, the routing is still proven infeasible at 17 sites: P and A are left without a row, because only the through track and the lower PMOS track run across the cell. ``tests/test_cellgen.py::test_known_xor_layout_is_found`` is a listed miss (Section 5), and ``unbuilt:XOR2_DCVSL_1_model`` holds the cell.
+     - The catalogue accepts a shared diffusion widened to two lanes, with its one contact on either lane (``test_widened_diffusion_is_one_terminal``), but the placement model does not enumerate it. A PMOS narrower than its band sits as high as a drain contact allows and its gate reaches down to the high poly row, so its contacts leave the through track and the lower PMOS track free (``test_narrow_pmos_sits_high_and_reaches_the_gap``), and a gate contact may turn its Metal1 end caps to the sides, so a wire on the through track passes over it (``test_through_track_passes_over_a_sideways_gate_contact``). With the committed drawing's device order and the DCVSL diffusion widened, the routing is still proven infeasible at 17 sites, after 17 deterministic units. ``tests/test_cellgen.py::test_known_xor_layout_is_found`` is a listed miss (Section 5), and ``unbuilt:XOR2_DCVSL_1_model`` holds the cell.
 
 3 Cases of the second review
 ============================

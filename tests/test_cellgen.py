@@ -212,6 +212,30 @@ def test_every_pin_position_of_the_inverter_routes():
     assert sum(reached) >= 3
 
 
+def test_through_track_passes_over_a_sideways_gate_contact():
+    catalogue = inverter_catalogue()
+    rule = catalogue.rules[layers.METAL1]
+    through = next(e for e in catalogue.elements.values() if e.name.startswith("h") and e.name.endswith("_1470")
+                   and e.shapes[0].x1 <= catalogue.elements["pc3"].shapes[2].x1 <= e.shapes[0].x2)
+    upright, sideways = catalogue.elements["pc3"].shapes[2], catalogue.elements["pch3"].shapes[2]
+    assert geometry.relation(through.shapes[0], upright, rule) == CLASH
+    assert geometry.relation(through.shapes[0], sideways, rule) == CLEAR
+
+
+def test_narrow_pmos_sits_high_and_reaches_the_gap():
+    catalogue = xor_like_the_committed_drawing()
+    t = template()
+    keeper = catalogue.activ["MPP"]
+    assert keeper[3] == geometry.nm(t.pmos_drain_ceiling + rules()["Cnt_c"])
+    gate = catalogue.elements["gMPP"].shapes[0]
+    assert gate.y1 <= geometry.nm(t.pmos_bottom - rules()["Gat_d"] - rules()["Gat_a"])
+    # its drain contact keeps the through track free
+    contacts = [e for e in catalogue.elements.values() if e.kind == "contact" and e.vertices[0] == "dp7"]
+    through_top = geometry.nm(t.through_track + rules()["M1_a"] / 2)
+    assert contacts and all(min(s.y1 for s in e.shapes if s.layer == layers.METAL1) - through_top >= catalogue.rules[layers.METAL1].space
+                            for e in contacts)
+
+
 def mixed_column():
     text = (CASES / "cellgen" / "mixed_column.cdl").read_text()
     netlist = cdl.parse(text, "mixed_column.cdl")

@@ -11,7 +11,7 @@ module INV_1 (A, Y);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.0735368, 0.0703323);
+    (A => Y) = (0.0735445, 0.070339);
   endspecify
 endmodule
 `endcelldefine

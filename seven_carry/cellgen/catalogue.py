@@ -80,6 +80,11 @@ class Catalogue:
             if band == "n":
                 top = nm(t.nmos_top)
                 bottom = top - nm(device.w)
+            elif nm(device.w) < nm(t.wp_max):
+                # a narrow PMOS sits as high as a drain contact allows, so its contacts leave the
+                # through track and the lower PMOS track free; its gate reaches down to the gap
+                top = nm(t.pmos_drain_ceiling + r["Cnt_c"])
+                bottom = top - nm(device.w)
             else:
                 bottom = nm(t.pmos_bottom)
                 top = bottom + nm(device.w)
@@ -328,6 +333,10 @@ class Catalogue:
                           Rect(layers.GATPOLY, x - cont // 2 - enclosure, c1 - enclosure, x + cont // 2 + enclosure, c2 + enclosure),
                           Rect(layers.METAL1, x - cont // 2, c1 - cover, x + cont // 2, c2 + cover))
                 self.add(Element(f"pc{k}", "gatecontact", shapes, (f"pl{k}", self.m1_vertex(x, self.gate_row))))
+                # the same contact with its Metal1 end caps to the sides, which keeps M1_b to a
+                # wire on the through track above it
+                sideways = shapes[:2] + (Rect(layers.METAL1, x - cont // 2 - cover, c1, x + cont // 2 + cover, c2),)
+                self.add(Element(f"pch{k}", "gatecontact", sideways, (f"pl{k}", self.m1_vertex(x, self.gate_row))))
 
     def vertex(self, name):
         return self.alias.get(name, name)
