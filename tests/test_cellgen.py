@@ -300,8 +300,9 @@ def test_inverter_placements_are_all_enumerated_in_order():
     enumerator = Enumerator(inverter(), columns.derive(rules(), 5 * 480).lanes)
     found = list(enumerator)
     assert len(found) == len(set(found))
-    # three slots, one device on the first, flips free
-    assert len(found) == 5 * 2 * 2
+    # three slots with a spacer lane after either of the first two, one device on the first slot,
+    # flips free
+    assert len(found) == 36
     assert [p.estimate for p in found] == sorted(p.estimate for p in found)
 
 
@@ -309,10 +310,48 @@ def test_trapped_nmos_gate_is_found_and_forbidden():
     netlist = cdl.parse((CASES / "cellgen" / "trapped.cdl").read_text(), "trapped.cdl")
     # MN1 (gate A) sits between MN0 (gate B) and MN2 (gate C) under MP1 (gate D)
     placement = Placement((("MN0", 1, 0), ("MN1", 3, 0), ("MN2", 5, 0), ("MP1", 3, 0)), 0)
-    found = traps(netlist, placement, 4, tall=set())
-    assert Trap("MN1", (("MP1", 0), ("MN0", -1), ("MN2", 1))) in found
+    found = traps(netlist, placement, 9, tall=set())
+    assert Trap("MN1", (("MP1", 0), ("MN0", -2), ("MN2", 2))) in found
     free = Placement((("MN0", 1, 0), ("MN1", 3, 0), ("MN2", 7, 0), ("MP1", 3, 0)), 0)
-    assert not [trap for trap in traps(netlist, free, 4, tall=set()) if trap.anchor == "MN1"]
+    assert not [trap for trap in traps(netlist, free, 9, tall=set()) if trap.anchor == "MN1"]
+
+
+def pmos_case():
+    netlist = cdl.parse((CASES / "cellgen" / "trapped_pmos.cdl").read_text(), "trapped_pmos.cdl")
+    # MP0 (gate D) over MN1 (gate B), hemmed by NMOS gates on the left and MP2 (gate A) on the right
+    lanes = {"MN0": (1, 0), "MN1": (3, 0), "MN2": (5, 0), "MP0": (3, 0), "MP2": (7, 0), "MP1": (13, 1)}
+    return netlist, lanes
+
+
+def test_trapped_pmos_gate_names_the_gates_of_its_net_that_would_free_it():
+    netlist, lanes = pmos_case()
+    placement = Placement(tuple((name, *lanes[name]) for name in ("MN0", "MN1", "MN2", "MP0", "MP1", "MP2")), 0)
+    found = [trap for trap in traps(netlist, placement, 15, tall=set()) if trap.anchor == "MP0"]
+    assert len(found) == 1
+    trap = found[0]
+    assert trap.friends == ("MP1",) and trap.lane == 3
+    assert trap.span[0] <= -2 and trap.span[1] >= 4
+
+
+def test_forbidden_trap_keeps_the_placement_where_a_gate_of_its_net_frees_it():
+    netlist, lanes = pmos_case()
+    placement = Placement(tuple((name, *lanes[name]) for name in ("MN0", "MN1", "MN2", "MP0", "MP1", "MP2")), 0)
+    trap = next(trap for trap in traps(netlist, placement, 15, tall=set()) if trap.anchor == "MP0")
+
+    def feasible(where):
+        enumerator = Enumerator(netlist, 15)
+        enumerator.forbid(trap)
+        for name, (lane, flip) in where.items():
+            enumerator.model.Add(enumerator.position[name] == lane)
+        try:
+            next(enumerator)
+        except StopIteration:
+            return False
+        return True
+
+    assert not feasible(lanes)
+    # MP1 (gate D) beside MP0 on the shared VDD column lets MP0's gate out along the high jog
+    assert feasible({**lanes, "MP1": (5, 1), "MP2": (9, 0)})
 
 
 # ------------------------------------------------------------------------------

@@ -25,7 +25,7 @@ ROUTED, PROVEN, UNDECIDED = "FEASIBLE", "INFEASIBLE", "UNDECIDED"
 class Limits:
     placements: int = 200        # a width
     routing: float = 10.0        # deterministic units a routing
-    placement: float = 30.0      # deterministic units a placement solve
+    placement: float = 5.0       # deterministic units a placement solve
     widths: int = 8              # a cell
 
 
@@ -57,7 +57,6 @@ def width(netlist, sites, template, rules, limits=Limits(), log=print):
     """(Width, routed placement, routing) of one width; the last two None unless it routed."""
     columns = derive(rules, round(sites * template.site_width * NM))
     enumerator = Enumerator(netlist, columns.lanes, limits.placement)
-    slots = max(0, (columns.lanes - 1) // 2)
     tall = {device.name for device in netlist.band("p")
             if template.pmos_bottom + device.w + rules["Gat_c"] > template.pmos_top + rules["Gat_d"] + 1e-9}
     spent, count, decided, trapped = 0.0, 0, True, 0
@@ -70,7 +69,7 @@ def width(netlist, sites, template, rules, limits=Limits(), log=print):
             log(f"  {sites} sites: {error}")
             decided = False
             break
-        found = traps(netlist, placement, slots, tall)
+        found = traps(netlist, placement, columns.lanes, tall)
         if found:
             trapped += 1
             for trap in found:
