@@ -180,7 +180,7 @@ symmetric, inverters 0.42                   MNA, MNB W     173          1.21   3
 
 The chosen point is "A selects" as written in ``A_SELECTS``: MNA 0.42 and MPA 1.06 um, MNB and MPB 0.64 um, networks 0.64 um, keepers 0.30 by 0.13 um and output buffers 0.64 and 0.64 um. On schematic netlists it reaches 1.06 of the pair's worst delay, 0.94 of its mean energy and 1.33 of its worst delay at 0.6 V, with the headroom of the drawn cell at every corner. The buffers' PMOS are narrowed to 0.64 um because the node that rises through an NMOS reaches only VDD less a threshold before its keeper turns on, and a lower trip point of the buffer meets it earlier. Wider keepers gain a few ps but break the headroom of 2, and a longer keeper, wider networks or a weaker BN inverter cost delay. The symmetric topology is 7 ps slower and needs the wider input inverters for its headroom.
 
-The chosen point is not drawn yet, so the committed cell keeps the first drawing's schematic and layout, and the rows ``compare:XOR2_DCVSL_1:*`` of ``signoff/pending`` hold its figures. Scripts outside the repository placed the 14 devices for the grid router of ``seven_carry/cellgen.py`` (the placer and router of FA_HYB_1), in the "A selects" topology at 14 and 15 sites (three placements, seeds 2 to 15) and in the symmetric topology at 14 to 16 sites (four placements, seeds 2 to 8), each run with 150 passes. No run gave a legal wiring. The selects of the networks alternate along the NMOS activ, and the router left conflicts on their poly in every run, so the cell needs a placement drawn for its crossings rather than a larger search.
+The chosen point is not drawn yet, so the committed cell keeps the first drawing's schematic and layout, and the rows ``compare:XOR2_DCVSL_1:*`` of ``signoff/pending`` hold its figures. Scripts outside the repository placed the 14 devices for the grid router of ``seven_carry/islands.py`` (then ``seven_carry/cellgen.py``, the placer and router of FA_HYB_1), in the "A selects" topology at 14 and 15 sites (three placements, seeds 2 to 15) and in the symmetric topology at 14 to 16 sites (four placements, seeds 2 to 8), each run with 150 passes. No run gave a legal wiring. The selects of the networks alternate along the NMOS activ, and the router left conflicts on their poly in every run, so the cell needs a placement drawn for its crossings rather than a larger search.
 
 9 Limits of these figures
 =========================
