@@ -156,7 +156,7 @@ The cases below were found while the cells were drawn and signed off, and each c
      - Most placements that the estimate ranks first leave a gate whose poly cannot leave its column, and each such routing is proven infeasible at once, so the enumeration spent its placements on them. The cut that forbids such a pattern first named only the blocking gates, so it also forbade placements in which another PMOS gate of the trapped gate's net sits inside the span that the high jog walked and frees it.
      - ``seven_carry/cellgen/placement.py`` (``traps`` and ``Enumerator.forbid``) finds trapped gates before routing and forbids the pattern as lane offsets from the trapped gate, unless a PMOS gate of its net lies inside the walked span. ``test_forbidden_trap_keeps_the_placement_where_a_gate_of_its_net_frees_it`` holds the exception. XOR2_DCVSL_1 widths searched with the earlier cut are not counted as proven.
    * - Gate contacts beside drain wires
-     - Under the exact model, a gate contact one lane from a diffusion column whose wire crosses the gap is 95 nm from that wire, under ``M1_b``. In the XOR2_DCVSL_1 placements that the search routed at 11 to 18 sites, an output or a DCVSL node needed such a wire beside a gate contact of another net, and each routing was proven infeasible. The committed drawing widens the diffusion between such gates (0.72 um against 0.38 um), raises MPB and the keepers off the band edge, and uses no Metal2.
+     - Under the exact model, a gate contact one lane from a diffusion column whose wire crosses the gap is 95 nm from that wire, under ``M1_b``. In the width runs of XOR2_DCVSL_1 on the model of fec0626 (``seven_carry.cellgen.search.width`` with its default limits, one process a width), 10 sites was proven infeasible by the placement model and the trapped-gate cuts, and at each of 11 to 17 sites the first 200 placements were routed and each routing was proven infeasible, so those widths stay undecided. In four placements cut down to a least infeasible set of nets, net A could not be routed together with P or PN in the DCVSL core, where such wires and gate contacts alternate. The committed drawing widens the diffusion between such gates (0.72 um against 0.38 um), raises MPB and the keepers off the band edge, and uses no Metal2.
      - The placement model may put a spacer lane after any slot, which widens the shared diffusion there to two lanes in both bands, and the catalogue gives such a diffusion one contact on either lane (``test_widened_diffusion_is_one_terminal``). A PMOS narrower than its band sits as high as a drain contact allows and its gate reaches down to the high poly row, so its contacts leave the through track and the lower PMOS track free (``test_narrow_pmos_sits_high_and_reaches_the_gap``), and a gate contact may turn its Metal1 end caps to the sides, so a wire on the through track passes over it (``test_through_track_passes_over_a_sideways_gate_contact``). With the committed drawing's device order and the DCVSL diffusion widened, the routing is still proven infeasible at 17 sites, after 17 deterministic units. ``tests/test_cellgen.py::test_known_xor_layout_is_found`` is a listed miss (Section 5), and ``unbuilt:XOR2_DCVSL_1_model`` holds the cell.
 
 3 Cases of the second review
