@@ -24,8 +24,12 @@ class LefError(Exception):
 
 
 def pininfo(cdl):
-    """(ports in order, {port: I, O or B}) from the .SUBCKT and .PININFO lines of a CDL file."""
-    text = Path(cdl).read_text()
+    """(name, ports in order, {port: I, O or B}) from the .SUBCKT and .PININFO lines of a CDL file."""
+    return pininfo_text(Path(cdl).read_text(), cdl)
+
+
+def pininfo_text(text, cdl):
+    """As pininfo, from the CDL's text; cdl names the source in messages."""
     subckt = re.search(r"^\.SUBCKT\s+(\S+)((?:\s+[^\s*]+)*)\s*$", text, re.M | re.I)
     if not subckt:
         raise LefError(f"{cdl} has no .SUBCKT line")

@@ -6,15 +6,14 @@ import os
 import shutil
 import subprocess
 import sys
-from pathlib import Path
 
 import pytest
 
 from seven_carry import layers
 from seven_carry.cellgen import columns, geometry, placefile, search
 from seven_carry.cellgen import netlist as cdl
-from seven_carry.cellgen.catalogue import Catalogue
-from seven_carry.cellgen.draw import DrawError, load
+from seven_carry.cellgen.catalogue import Catalogue, reaches_top_row
+from seven_carry.cellgen.draw import load
 from seven_carry.cellgen.geometry import CLASH, CLEAR, MERGE, LayerRule, Rect
 from seven_carry.cellgen.placement import Enumerator, Placement, Trap, traps
 from seven_carry.cellgen.routing import FEASIBLE, INFEASIBLE, OPTIMAL, UNKNOWN, Router, Routing
@@ -454,3 +453,20 @@ def test_stale_missing_or_garbled_solution_stops_the_drawing(tmp_path, edit, mes
     assert result.returncode != 0
     lines = result.stderr.strip().splitlines()
     assert len(lines) == 1 and message in lines[0]
+
+
+def test_replay_refuses_an_element_the_model_does_not_give_the_net():
+    netlist, solution, catalogue = load("INV_1")
+    pin_of_y = next(name for name in solution.nets["Y"] if name.startswith("pinY_"))
+    # a pin of Y listed on A is refused, never left out of the replay
+    with pytest.raises(ValueError, match=f"no {pin_of_y} on A"):
+        Router(catalogue, fixed={**solution.nets, "A": solution.nets["A"] + [pin_of_y]})
+
+
+def test_search_counts_raised_keepers_as_reaching_the_top_row():
+    netlist = cdl.read(REPO / "cells" / "XOR2_DCVSL_1" / "XOR2_DCVSL_1.cdl")
+    catalogue = xor_like_the_committed_drawing()
+    for device in netlist.band("p"):
+        lane, _ = catalogue.placement.of(device.name)
+        assert reaches_top_row(device, template(), rules()) == (f"pt{lane}" in catalogue.alias)
+    assert {d.name for d in netlist.band("p") if reaches_top_row(d, template(), rules())} == {"MPB", "MPP", "MPN", "MPX", "MPXN"}

@@ -19,7 +19,23 @@ from .geometry import CLASH, MERGE, NM, Rect, distance, layer_rules, nm, relatio
 from .netlist import SUPPLIES
 from .placement import terminals
 
-DRAWN = (layers.GATPOLY, layers.CONT, layers.METAL1, layers.VIA1, layers.METAL2)
+
+
+def activ_rows(device, t, r):
+    """(bottom, top) in nm of a device's activ: NMOS against the gap, a PMOS as wide as its band
+    across it, and a narrower PMOS as high as a drain contact allows, so its contacts leave the
+    through track and the lower PMOS track free while its gate reaches down to the gap."""
+    if device.band == "n":
+        return nm(t.nmos_top) - nm(device.w), nm(t.nmos_top)
+    if nm(device.w) < nm(t.wp_max):
+        top = nm(t.pmos_drain_ceiling + r["Cnt_c"])
+        return top - nm(device.w), top
+    return nm(t.pmos_bottom), nm(t.pmos_bottom) + nm(device.w)
+
+
+def reaches_top_row(device, t, r):
+    """True where a PMOS gate's cap reaches the poly row along the top of the band."""
+    return device.band == "p" and activ_rows(device, t, r)[1] + nm(r["Gat_c"]) > nm(t.pmos_top + r["Gat_d"])
 
 
 @dataclasses.dataclass(frozen=True)
@@ -70,24 +86,13 @@ class Catalogue:
         self.gates = {"n": {}, "p": {}}       # lane: device
         self.diffusion = {"n": {}, "p": {}}   # lane: (net, activ bottom, activ top in nm, terminal vertex)
         self.activ = {}                       # device: (x1, y1, x2, y2) in nm
-        pitch = self.columns.pitch
         for device in self.netlist.devices:
             lane, flip = self.placement.of(device.name)
             band = device.band
             if lane in self.gates[band]:
                 raise ValueError(f"lane {lane} holds two gates in band {band}")
             self.gates[band][lane] = device
-            if band == "n":
-                top = nm(t.nmos_top)
-                bottom = top - nm(device.w)
-            elif nm(device.w) < nm(t.wp_max):
-                # a narrow PMOS sits as high as a drain contact allows, so its contacts leave the
-                # through track and the lower PMOS track free; its gate reaches down to the gap
-                top = nm(t.pmos_drain_ceiling + r["Cnt_c"])
-                bottom = top - nm(device.w)
-            else:
-                bottom = nm(t.pmos_bottom)
-                top = bottom + nm(device.w)
+            bottom, top = activ_rows(device, t, r)
             if bottom < nm(t.nmos_bottom if band == "n" else t.pmos_bottom) or top > nm(t.nmos_top if band == "n" else t.pmos_top):
                 raise ValueError(f"{device.name} is {device.w:g} um wide, more than its band holds")
             left, right = terminals(device, lane, flip)
@@ -126,6 +131,23 @@ class Catalogue:
         self.signal_rows = [nm(y) for y in t.signal_tracks()]
         self.gate_row = (nm(t.gate_cont_bottom) + nm(t.gate_cont_top)) // 2
         self.rows = sorted(set(self.signal_rows) | {self.gate_row})
+
+    def _chain(self, layer, horizontal, low, high, stops, name, vertex, kind, reach):
+        """Segments of one line between consecutive stops, registered as a chain for the pair rules.
+
+        The line runs along x between low and high in y where horizontal, and along y otherwise;
+        each segment reaches past its stops by reach.
+        """
+        line = []
+        for a, b in zip(stops, stops[1:]):
+            if horizontal:
+                shape = Rect(layer, a - reach, low, b + reach, high)
+            else:
+                shape = Rect(layer, low, a - reach, high, b + reach)
+            element = Element(name(a, b), kind, (shape,), (vertex(a), vertex(b)), cost=b - a)
+            self.add(element)
+            line.append((element.name, shape))
+        self.lines.append((layer, horizontal, low, high, line))
 
     def add(self, element):
         if element.name in self.elements:
@@ -171,7 +193,7 @@ class Catalogue:
                     shape = Rect(layers.GATPOLY, x - length // 2, bottom - gap_cap, x + length // 2, top + cap)
                     vertex = f"gp{lane}"
                     self.alias[f"ph{lane}"] = vertex
-                    if top + cap > nm(t.pmos_top + r["Gat_d"]):
+                    if reaches_top_row(device, t, r):
                         self.alias[f"pt{lane}"] = vertex
                 self.add(Element(f"g{device.name}", "gate", (shape,), (vertex,), fixed=device.gate))
 
@@ -190,23 +212,11 @@ class Catalogue:
         r = self.r
         half = nm(r["M1_a"] / 2)
         for y in self.rows:
-            line = []
-            for a, b in zip(self.m1_lanes, self.m1_lanes[1:]):
-                element = Element(f"h{self.lane_index[a]}_{y}", "m1",
-                                  (Rect(layers.METAL1, a - half, y - half, b + half, y + half),),
-                                  (self.m1_vertex(a, y), self.m1_vertex(b, y)), cost=b - a)
-                self.add(element)
-                line.append((element.name, element.shapes[0]))
-            self.lines.append((layers.METAL1, True, y - half, y + half, line))
+            self._chain(layers.METAL1, True, y - half, y + half, self.m1_lanes,
+                        lambda a, b: f"h{self.lane_index[a]}_{y}", lambda x: self.m1_vertex(x, y), "m1", half)
         for x in self.m1_lanes:
-            line = []
-            for low, high in zip(self.rows, self.rows[1:]):
-                element = Element(f"v{self.lane_index[x]}_{low}", "m1",
-                                  (Rect(layers.METAL1, x - half, low - half, x + half, high + half),),
-                                  (self.m1_vertex(x, low), self.m1_vertex(x, high)), cost=high - low)
-                self.add(element)
-                line.append((element.name, element.shapes[0]))
-            self.lines.append((layers.METAL1, False, x - half, x + half, line))
+            self._chain(layers.METAL1, False, x - half, x + half, self.rows,
+                        lambda a, b: f"v{self.lane_index[x]}_{a}", lambda y: self.m1_vertex(x, y), "m1", half)
 
         via = nm(r["V1_a"] / 2)
         m1_side, m1_end = via + nm(r["V1_c"]), via + nm(r["V1_c1"])
@@ -304,15 +314,11 @@ class Catalogue:
             rows["pt"] = (top1, top1 + length)
         lanes = [k for k in range(self.columns.lanes)
                  if self.columns.x(k) - half >= nm(t.poly_margin) and self.columns.x(k) + half <= self.width - nm(t.poly_margin)]
+        positions = {self.columns.x(k): k for k in lanes}
         for prefix, (y1, y2) in rows.items():
-            line = []
-            for a, b in zip(lanes, lanes[1:]):
-                xa, xb = self.columns.x(a), self.columns.x(b)
-                element = Element(f"{prefix}{a}_{b}", "poly", (Rect(layers.GATPOLY, xa - half, y1, xb + half, y2),),
-                                  (self.vertex(f"{prefix}{a}"), self.vertex(f"{prefix}{b}")), cost=xb - xa)
-                self.add(element)
-                line.append((element.name, element.shapes[0]))
-            self.lines.append((layers.GATPOLY, True, y1, y2, line))
+            self._chain(layers.GATPOLY, True, y1, y2, sorted(positions),
+                        lambda a, b: f"{prefix}{positions[a]}_{positions[b]}",
+                        lambda x: self.vertex(f"{prefix}{positions[x]}"), "poly", half)
 
         cont = nm(r["Cnt_a"])
         enclosure, cover = nm(r["Cnt_d"]), nm(r["M1_c1"])

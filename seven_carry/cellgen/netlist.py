@@ -3,8 +3,9 @@
 # ------------------------------------------------------------------------------
 
 import dataclasses
-import re
 from pathlib import Path
+
+from .. import lef, sizing
 
 SUPPLIES = ("VDD", "VSS")
 MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
@@ -50,66 +51,36 @@ class Netlist:
         return [device for device in self.devices if device.band == band]
 
 
-def _value(text, where):
-    match = re.fullmatch(r"([\d.eE+-]+)(u?)", text)
-    if not match:
-        raise NetlistError(f"{where}: value '{text}' is not a length in um")
-    return round(float(match.group(1)), 6)
-
-
 def parse(text, where="netlist"):
-    lines = [line.strip() for line in re.sub(r"\n\+", " ", text).splitlines()]
-    name, ports, directions, devices = None, None, {}, []
-    for number, line in enumerate(lines, 1):
-        if not line or (line.startswith("*") and not line.upper().startswith("*.PININFO")):
-            continue
-        words = line.split()
-        head = words[0].upper()
-        if head == ".SUBCKT":
-            if name is not None:
-                raise NetlistError(f"{where}: a second .SUBCKT on line {number}")
-            if len(words) < 2:
-                raise NetlistError(f"{where}: .SUBCKT without a name on line {number}")
-            name, ports = words[1], tuple(words[2:])
-        elif head == "*.PININFO":
-            for item in words[1:]:
-                pin, _, direction = item.partition(":")
-                if direction not in ("I", "O", "B"):
-                    raise NetlistError(f"{where}: .PININFO item '{item}' on line {number} has no direction I, O or B")
-                directions[pin] = direction
-        elif head == ".ENDS":
-            break
-        elif head.startswith("M"):
-            if name is None:
-                raise NetlistError(f"{where}: device on line {number} outside a .SUBCKT")
-            if len(words) < 6 or words[5] not in MODELS:
-                raise NetlistError(f"{where}: line {number} is not a device of {', '.join(MODELS)}")
-            params = dict(word.split("=", 1) for word in words[6:] if "=" in word)
-            unknown = set(params) - {"w", "l", "ng", "m"}
-            if unknown:
-                raise NetlistError(f"{where}: device {words[0]} has unknown parameters {', '.join(sorted(unknown))}")
-            if params.get("ng", "1") != "1" or params.get("m", "1") != "1":
-                raise NetlistError(f"{where}: device {words[0]} has ng or m other than 1, which the generator does not fold")
-            if "w" not in params or "l" not in params:
-                raise NetlistError(f"{where}: device {words[0]} lacks w or l")
-            body = {"n": "VSS", "p": "VDD"}[MODELS[words[5]]]
-            if words[4] != body:
-                raise NetlistError(f"{where}: device {words[0]} has its body on {words[4]}, not on {body}")
-            devices.append(Device(words[0], MODELS[words[5]], words[1], words[2], words[3],
-                                  _value(params["w"], where), _value(params["l"], where)))
-        else:
-            raise NetlistError(f"{where}: line {number} ('{line[:40]}') is not read by the generator")
-    if name is None:
-        raise NetlistError(f"{where}: no .SUBCKT")
-    if not devices:
-        raise NetlistError(f"{where}: .SUBCKT {name} holds no device")
-    missing = [port for port in ports if port not in directions]
-    if missing:
-        raise NetlistError(f"{where}: .PININFO gives no direction for {', '.join(missing)}")
+    """The cell of a CDL text, read by the sizing study's CDL reader and the LEF writer's .PININFO reader."""
+    try:
+        schematic = sizing.parse_cdl(text, where)
+        name, ports, directions = lef.pininfo_text(text, where)
+    except (sizing.SizingError, lef.LefError) as error:
+        raise NetlistError(str(error)) from None
+    devices = []
+    for device in schematic.devices:
+        if device.model not in MODELS:
+            raise NetlistError(f"{where}: device {device.name} is not of {', '.join(MODELS)}")
+        band = MODELS[device.model]
+        body = {"n": "VSS", "p": "VDD"}[band]
+        if device.bulk != body:
+            raise NetlistError(f"{where}: device {device.name} has its body on {device.bulk}, not on {body}")
+        params = dict(device.parameters)
+        unknown = set(params) - {"w", "l", "ng", "m"}
+        if unknown:
+            raise NetlistError(f"{where}: device {device.name} has unknown parameters {', '.join(sorted(unknown))}")
+        if params.get("ng", "1") != "1" or params.get("m", "1") != "1":
+            raise NetlistError(f"{where}: device {device.name} has ng or m other than 1, which the generator does not fold")
+        try:
+            w, l = (round(sizing.micrometres(params[key], where), 6) for key in ("w", "l"))
+        except sizing.SizingError as error:
+            raise NetlistError(str(error)) from None
+        devices.append(Device(device.name, band, device.drain, device.gate, device.source, w, l))
     for supply in SUPPLIES:
         if supply not in ports:
             raise NetlistError(f"{where}: port {supply} is missing")
-    return Netlist(name, ports, directions, tuple(devices))
+    return Netlist(name, tuple(ports), directions, tuple(devices))
 
 
 def read(path):

@@ -38,7 +38,6 @@ class Routing:
     nets: dict = None          # net: sorted element names
     tracks: int = None         # Metal2 tracks used
     deterministic_time: float = 0.0
-    wall_time: float = 0.0
 
 
 class Router:
@@ -60,8 +59,7 @@ class Router:
 
     def _candidates(self):
         c = self.c
-        terminals = c.terminals()
-        self.terminals = {net: places for net, places in terminals.items()}
+        terminals = self.terminals = c.terminals()
         routed = [net for net in c.netlist.nets
                   if len(set(terminals.get(net, []))) > 1 or net in c.netlist.pins]
         if self.only is not None:
@@ -85,14 +83,12 @@ class Router:
     def _build(self):
         m, c = self.model, self.c
         candidates = self._candidates()
-        self.candidates = candidates
         users = defaultdict(list)
         for net, names in candidates.items():
             for name in names:
                 var = m.NewBoolVar(f"u_{net}_{name}")
                 self.use[(net, name)] = var
                 users[name].append(net)
-        self.users = users
 
         def used(name):
             return sum(self.use[(net, name)] for net in users[name])
@@ -168,6 +164,10 @@ class Router:
         self._objective(users)
 
         if self.fixed is not None:
+            refused = [f"{name} on {net}" for net, names in self.fixed.items() for name in names
+                       if (net, name) not in self.use]
+            if refused:
+                raise ValueError(f"the model gives no {', '.join(refused[:3])}")
             for (net, name), var in self.use.items():
                 m.Add(var == int(name in self.fixed.get(net, ())))
 
@@ -280,7 +280,7 @@ class Router:
         code = solver.Solve(self.model)
         status = {cp_model.OPTIMAL: OPTIMAL, cp_model.FEASIBLE: FEASIBLE,
                   cp_model.INFEASIBLE: INFEASIBLE}.get(code, UNKNOWN)
-        result = Routing(status, deterministic_time=solver.deterministic_time, wall_time=solver.WallTime())
+        result = Routing(status, deterministic_time=solver.deterministic_time)
         if status in (OPTIMAL, FEASIBLE):
             nets = defaultdict(list)
             for (net, name), var in self.use.items():

@@ -11,7 +11,7 @@ it undecided, and the search goes on to the next width.
 import dataclasses
 import time
 
-from .catalogue import Catalogue
+from .catalogue import Catalogue, reaches_top_row
 from .columns import derive
 from .geometry import NM
 from .placefile import Solution, Width, digest
@@ -57,8 +57,7 @@ def width(netlist, sites, template, rules, limits=Limits(), log=print):
     """(Width, routed placement, routing) of one width; the last two None unless it routed."""
     columns = derive(rules, round(sites * template.site_width * NM))
     enumerator = Enumerator(netlist, columns.lanes, limits.placement)
-    tall = {device.name for device in netlist.band("p")
-            if template.pmos_bottom + device.w + rules["Gat_c"] > template.pmos_top + rules["Gat_d"] + 1e-9}
+    tall = {device.name for device in netlist.band("p") if reaches_top_row(device, template, rules)}
     spent, count, decided, trapped = 0.0, 0, True, 0
     while True:
         try:
