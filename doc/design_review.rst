@@ -147,7 +147,7 @@ The cases below were found while the cells were drawn and signed off, and each c
      - The exact model first refused every pair of shapes closer than the spacing and not touching, so a pad, a jog and the gate it reaches, or a wire of three lane segments, were refused although the drawing merges them into one legal polygon.
      - Such a pair is legal on one net when the chain of segments between them is drawn on that net and what each holds outside the chain keeps the spacing from the other on the same side. A probe of the kit's deck (``tests/test_cellgen.py::test_only_a_one_sided_notch_fails_the_kit_deck``) reported Gat.b only for two pads 40 nm apart on one side of a jog, and nothing for a pad and a gate cap 136 nm apart across it, nor for Metal1 114 nm apart across a wire.
    * - Metal1 on the Metal2 tracks
-     - The plan runs vertical Metal1 on every Metal2 track as well as on the lanes. The tracks (0.48 um pitch) and the lanes (0.255 um) fall as close as 30 nm apart, so a wire along a row was cut into pieces of 30 to 255 nm, and no two neighbouring pieces reached ``M1_d`` together. In one XOR2_DCVSL_1 placement at 12 sites, net P routed alone only with the area rule left out.
+     - The plan runs vertical Metal1 on every Metal2 track as well as on the lanes. The tracks (0.48 um pitch) and the lanes (0.255 um) fall as close as 30 nm apart, so a wire along a row was cut into pieces of 30 to 255 nm, and no two neighbouring pieces reached ``M1_d`` together. In one XOR2_DCVSL_1 placement at 12 sites, a probe script outside the repository routed net P alone only with the area rule left out.
      - Metal1 runs on the lanes and on one lane at each cell edge, outside the first diffusion column. A pin or a Via1 on a Metal2 track is drawn on the track and joins the row at the nearest lane, where its pad merges with the wire (``seven_carry/cellgen/catalogue.py``). Every crossing of the template's tracks stays a pin position (``test_every_pin_position_of_the_template_is_an_element``).
    * - Gate caps in the gap
      - A jog along the low poly row (0.98 to 1.11 um) met an NMOS gate whose cap ends at ``Gat_c`` (1.09 um) over less than ``Gat_a``, and a jog along the high row (1.37 to 1.50 um) missed a PMOS cap that starts at 1.39 um, so the model refused both joints.
@@ -156,8 +156,23 @@ The cases below were found while the cells were drawn and signed off, and each c
      - Most placements that the estimate ranks first leave a gate whose poly cannot leave its column, and each such routing is proven infeasible at once, so the enumeration spent its placements on them. The cut that forbids such a pattern first named only the blocking gates, so it also forbade placements in which another PMOS gate of the trapped gate's net sits inside the span that the high jog walked and frees it.
      - ``seven_carry/cellgen/placement.py`` (``traps`` and ``Enumerator.forbid``) finds trapped gates before routing and forbids the pattern as lane offsets from the trapped gate, unless a PMOS gate of its net lies inside the walked span. ``test_forbidden_trap_keeps_the_placement_where_a_gate_of_its_net_frees_it`` holds the exception. XOR2_DCVSL_1 widths searched with the earlier cut are not counted as proven.
    * - Gate contacts beside drain wires
-     - Under the exact model, a gate contact one lane from a diffusion column whose wire crosses the gap is 95 nm from that wire, under ``M1_b``. In the width runs of XOR2_DCVSL_1 on the model of fec0626 (``seven_carry.cellgen.search.width`` with its default limits, one process a width), 10 sites was proven infeasible by the placement model and the trapped-gate cuts, and at each of 11 to 17 sites the first 200 placements were routed and each routing was proven infeasible, so those widths stay undecided. In four placements cut down to a least infeasible set of nets, net A could not be routed together with P or PN in the DCVSL core, where such wires and gate contacts alternate. The committed drawing widens the diffusion between such gates (0.72 um against 0.38 um), raises MPB and the keepers off the band edge, and uses no Metal2.
-     - The placement model may put a spacer lane after any slot, which widens the shared diffusion there to two lanes in both bands, and the catalogue gives such a diffusion one contact on either lane (``test_widened_diffusion_is_one_terminal``). A PMOS narrower than its band sits as high as a drain contact allows and its gate reaches down to the high poly row, so its contacts leave the through track and the lower PMOS track free (``test_narrow_pmos_sits_high_and_reaches_the_gap``), and a gate contact may turn its Metal1 end caps to the sides, so a wire on the through track passes over it (``test_through_track_passes_over_a_sideways_gate_contact``). With the committed drawing's device order and the DCVSL diffusion widened, the routing is still proven infeasible at 17 sites, after 17 deterministic units. ``tests/test_cellgen.py::test_known_xor_layout_is_found`` is a listed miss (Section 5), and ``unbuilt:XOR2_DCVSL_1_model`` holds the cell.
+     - Under the exact model, a gate contact one lane from a diffusion column whose wire crosses the gap is 95 nm from that wire, under ``M1_b``. In the width runs of XOR2_DCVSL_1 on the model of fec0626 (``seven_carry.cellgen.search.width`` with its default limits, one process a width), 10 sites was proven infeasible by the placement model and the trapped-gate cuts, and at each of 11 to 17 sites the first 200 placements were routed and each routing was proven infeasible, so those widths stay undecided. Probe scripts outside the repository cut four placements at 12 to 14 sites down to a least infeasible set of nets, and in each net A could not be routed together with P or PN in the DCVSL core, where such wires and gate contacts alternate. The committed drawing widens the diffusion between such gates (0.72 um against 0.38 um), raises MPB and the keepers off the band edge, and uses no Metal2.
+     - The placement model may put a spacer lane after any slot, which widens the shared diffusion there to two lanes in both bands, and the catalogue gives such a diffusion one contact on either lane (``test_widened_diffusion_is_one_terminal``), and a gate contact may turn its Metal1 end caps to the sides, so a wire on the through track passes over it (``test_through_track_passes_over_a_sideways_gate_contact``). The rest of the fix is in the next four rows.
+   * - No poly off the gap's rows
+     - The committed XOR2_DCVSL_1 drawing leaves the PMOS band over its DCVSL core empty and routes A, B, BN, P and PN there in poly, with gate contacts at 1.39 to 2.32 um. The model had poly only on three rows and between the gap's rows, and gate contacts in one row, so no net could cross a band.
+     - Poly runs along each signal track inside a band and along each lane between the poly rows wherever it keeps ``Gat_d`` from every activ, and a gate contact sits on the through track or a band's signal track wherever its cut keeps ``Cnt_e`` from every activ (``seven_carry/cellgen/catalogue.py``, ``_field_poly``; ``test_field_poly_and_gate_contacts_keep_clear_of_every_activ``, ``test_clearance_from_activ_just_past_the_rule``).
+   * - Narrow PMOS under the top row
+     - A PMOS narrower than its band sat as high as a drain contact allows, so its gate cap covered the top poly row. Routing XOR2_DCVSL_1 placed as drawn, a probe script outside the repository cut the nets to VSS, PN and X: PN joins MPX to MPP along the top row, and the raised MPB between them cut the row.
+     - A narrower PMOS sits as high as its gate keeps ``Gat_b`` from the top row (activ top at 2.34 um), and a poly element on its own lane joins its gate to the row where its net needs it (``test_narrow_pmos_sits_under_the_top_row_and_reaches_the_gap``). Only the PMOS as wide as their band reach the top row by themselves (``test_search_counts_the_pmos_that_reach_the_top_row``).
+   * - Gate caps inside a poly row
+     - The cap of a gate that ends inside a poly row, as the PMOS caps end inside the top row, was refused beside the row's next segment, since a join along a chain needed both shapes to span the chain's width.
+     - A join along a chain needs both shapes to overlap the chain, with the parts outside it checked as before (``test_gate_cap_inside_the_top_row_is_joined_by_the_row``; ``test_only_a_one_sided_notch_fails_the_kit_deck`` still holds the notch rule).
+   * - Area of short chain segments
+     - The area rule was held on pairs: a small element needed one merged element that brought the two over the rule. Two poly segments of one lane pitch stay under ``Gat_e``, so no segment of the top row could be used beyond the first.
+     - A small element may instead take two elements that merge with it, or with it and each other, and bring the three over the rule (``Catalogue.area_pairs``; ``test_three_short_segments_of_a_chain_meet_the_area_rule``).
+   * - Connectivity as a count of units
+     - The routing flow sent one unit to every vertex and element a net used, so a solve had to account for every shape exactly. In a probe script outside the repository, net A of XOR2_DCVSL_1 alone, in a placement near the drawing's and with the field poly of the row above, took 73 deterministic units to find a routing without the objective.
+     - The flow runs from the root to the terminals and the pin only, a piece that joins nothing is left out of the result (``Router.connected``; ``test_piece_that_joins_nothing_is_left_out``), and a routing is searched without the objective before it is improved. Net A alone then took 0.39 units in the same probe. ``test_known_xor_layout_is_found`` routes XOR2_DCVSL_1 placed as drawn at 17 sites.
 
 3 Cases of the second review
 ============================
@@ -291,7 +306,5 @@ The test cases below fail today. Each stays in the suite as a strict expected fa
 
    * - Test
      - Miss
-   * - ``test_cellgen.py::test_known_xor_layout_is_found``
-     - The exact model does not route the committed XOR2_DCVSL_1 schematic in the device order of its hand drawing at 17 sites, although the drawing holds it in 17. The model has one contact row in the gap, devices at the band edges, Metal1 on the lanes and at the cell edges only, and no poly inside the bands, while the drawing routes poly under its raised keepers and Metal1 between the lanes (Section 2).
    * - ``test_template.py::test_drawn_gate_contact_clear_of_through_track``
      - ``RowCell.gate_contact`` puts the Metal1 end caps of a gate contact above and below it, so the metal reaches y = 1.26 um and a wire on the through track at y = 1.47 um is 0.13 um away, under ``M1_b``. The template's budget assumes end caps to the sides. No landed cell routes another net on the through track over a gate contact.

@@ -12,7 +12,7 @@ import pytest
 from seven_carry import layers
 from seven_carry.cellgen import columns, geometry, placefile, search
 from seven_carry.cellgen import netlist as cdl
-from seven_carry.cellgen.catalogue import Catalogue, reaches_top_row
+from seven_carry.cellgen.catalogue import Catalogue, clear_of, reaches_top_row
 from seven_carry.cellgen.draw import load
 from seven_carry.cellgen.geometry import CLASH, CLEAR, MERGE, LayerRule, Rect
 from seven_carry.cellgen.placement import Enumerator, Placement, Trap, traps
@@ -221,18 +221,74 @@ def test_through_track_passes_over_a_sideways_gate_contact():
     assert geometry.relation(through.shapes[0], sideways, rule) == CLEAR
 
 
-def test_narrow_pmos_sits_high_and_reaches_the_gap():
+def test_narrow_pmos_sits_under_the_top_row_and_reaches_the_gap():
     catalogue = xor_like_the_committed_drawing()
-    t = template()
+    t, r = template(), rules()
     keeper = catalogue.activ["MPP"]
-    assert keeper[3] == geometry.nm(t.pmos_drain_ceiling + rules()["Cnt_c"])
+    top_row = geometry.nm(t.pmos_top + r["Gat_d"])
+    assert keeper[3] == min(geometry.nm(t.pmos_drain_ceiling + r["Cnt_c"]), top_row - geometry.nm(r["Gat_b"] + r["Gat_c"]))
     gate = catalogue.elements["gMPP"].shapes[0]
-    assert gate.y1 <= geometry.nm(t.pmos_bottom - rules()["Gat_d"] - rules()["Gat_a"])
+    assert gate.y1 <= geometry.nm(t.pmos_bottom - r["Gat_d"] - r["Gat_a"])
+    # the top row passes over its gate at Gat_b, and its own lane may rise to the row
+    assert top_row - gate.y2 == geometry.nm(r["Gat_b"])
+    lane, _ = catalogue.placement.of("MPP")
+    assert catalogue.elements[f"pe{lane}"].vertices == (f"gp{lane}", f"pt{lane}")
+    assert catalogue.pairs[tuple(sorted(("gMPP", f"pe{lane}")))] == MERGE
     # its drain contact keeps the through track free
     contacts = [e for e in catalogue.elements.values() if e.kind == "contact" and e.vertices[0] == "dp7"]
-    through_top = geometry.nm(t.through_track + rules()["M1_a"] / 2)
+    through_top = geometry.nm(t.through_track + r["M1_a"] / 2)
     assert contacts and all(min(s.y1 for s in e.shapes if s.layer == layers.METAL1) - through_top >= catalogue.rules[layers.METAL1].space
                             for e in contacts)
+
+
+def test_field_poly_and_gate_contacts_keep_clear_of_every_activ():
+    catalogue = xor_as_drawn()
+    r = rules()
+    boxes = [Rect(layers.ACTIV, *box) for box in catalogue.activ.values()]
+    field = [e for e in catalogue.elements.values() if e.name.startswith(("py", "pu", "pe"))]
+    contacts = [e for e in catalogue.elements.values() if e.kind == "gatecontact"]
+    assert field and any("_" in e.name for e in contacts)
+    for element in field:
+        assert all(geometry.distance(element.shapes[0], box) >= geometry.nm(r["Gat_d"]) for box in boxes), element.name
+    for element in contacts:
+        cut = next(s for s in element.shapes if s.layer == layers.CONT)
+        assert all(geometry.distance(cut, box) >= geometry.nm(r["Cnt_e"]) for box in boxes), element.name
+
+
+@pytest.mark.parametrize("gap, expected", [(70, True), (65, False)])
+def test_clearance_from_activ_just_past_the_rule(gap, expected):
+    shape = Rect(layers.GATPOLY, 0, 0, 130, 500)
+    assert clear_of(shape, [(130 + gap, 0, 1000, 500), (-1000, 2000, 1000, 3000)], 70) == expected
+    assert clear_of(shape, [(-1000, 2000, 1000, 3000), (130 + gap, 0, 1000, 500)], 70) == expected
+
+
+def test_gate_cap_inside_the_top_row_is_joined_by_the_row():
+    # the cap of MPX ends inside the top poly row, so the row's next segment faces it across
+    # less than Gat_b only through the segment between them
+    catalogue = xor_as_drawn()
+    assert catalogue.pairs[("gMPX", "pt2_3")] == frozenset({"pt1_2"})
+
+
+def test_three_short_segments_of_a_chain_meet_the_area_rule():
+    catalogue = xor_as_drawn()
+    assert catalogue.small("pt2_3", layers.GATPOLY)
+    assert catalogue.area_partners("pt2_3", layers.GATPOLY) == []
+    assert ("pt1_2", "pt3_4") in catalogue.area_pairs("pt2_3", layers.GATPOLY)
+    assert ("pt3_4", "pt4_5") in catalogue.area_pairs("pt2_3", layers.GATPOLY)
+    # two short segments alone stay under the rule
+    union = geometry.union_area([catalogue.elements[name].shapes[0] for name in ("pt2_3", "pt3_4")])
+    assert union < catalogue.rules[layers.GATPOLY].area
+
+
+def test_piece_that_joins_nothing_is_left_out():
+    netlist, solution, catalogue = load("INV_1")
+    router = Router(catalogue)
+    used = set(solution.nets["A"])
+    touching = set().union(*(catalogue.merges[name][layer] for name in used for layer in catalogue.merges[name]))
+    vertices = {v for name in used for v in catalogue.elements[name].vertices}
+    stray = next(e.name for e in catalogue.elements.values() if e.kind == "m1" and e.name not in touching
+                 and not set(e.vertices) & vertices and (("A", e.name) in router.use))
+    assert router.connected("A", used | {stray}) == used
 
 
 def mixed_column():
@@ -285,10 +341,20 @@ def test_diffusion_of_two_nets_one_lane_apart_is_refused():
         Catalogue(netlist, Placement(tuple((name, *value) for name, value in lanes.items()), 0), 17, template(), rules())
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the committed drawing routes its nets in poly under raised "
-                                       "keepers and in Metal1 off the lanes, which the model cannot do")
+def xor_as_drawn():
+    """XOR2_DCVSL_1 placed as its committed drawing is: both inverters at the left, the DCVSL core
+    with widened diffusion, the keepers at the right, and the PMOS band over the core left empty."""
+    netlist = cdl.read(REPO / "cells" / "XOR2_DCVSL_1" / "XOR2_DCVSL_1.cdl")
+    placement = Placement((
+        ("MNX", 1, 1), ("MNB", 3, 0), ("MNN1", 8, 0), ("MNN2", 11, 1), ("MNP2", 14, 0), ("MNP1", 17, 1),
+        ("MNXN", 29, 0), ("MPX", 1, 1), ("MPB", 5, 0), ("MPP", 21, 1), ("MPN", 23, 0), ("MPXN", 29, 0)), 0)
+    return Catalogue(netlist, placement, 17, template(), rules())
+
+
 def test_known_xor_layout_is_found():
-    assert Router(xor_like_the_committed_drawing()).solve(10).status in (OPTIMAL, FEASIBLE)
+    routing = Router(xor_as_drawn()).solve(30)
+    assert routing.status in (OPTIMAL, FEASIBLE)
+    assert routing.tracks <= 17 // 2
 
 
 # ------------------------------------------------------------------------------
@@ -463,10 +529,11 @@ def test_replay_refuses_an_element_the_model_does_not_give_the_net():
         Router(catalogue, fixed={**solution.nets, "A": solution.nets["A"] + [pin_of_y]})
 
 
-def test_search_counts_raised_keepers_as_reaching_the_top_row():
+def test_search_counts_the_pmos_that_reach_the_top_row():
     netlist = cdl.read(REPO / "cells" / "XOR2_DCVSL_1" / "XOR2_DCVSL_1.cdl")
     catalogue = xor_like_the_committed_drawing()
     for device in netlist.band("p"):
         lane, _ = catalogue.placement.of(device.name)
         assert reaches_top_row(device, template(), rules()) == (f"pt{lane}" in catalogue.alias)
-    assert {d.name for d in netlist.band("p") if reaches_top_row(d, template(), rules())} == {"MPB", "MPP", "MPN", "MPX", "MPXN"}
+    # only the PMOS as wide as their band; the narrower ones sit under the top row
+    assert {d.name for d in netlist.band("p") if reaches_top_row(d, template(), rules())} == {"MPX", "MPXN"}

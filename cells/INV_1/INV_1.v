@@ -11,7 +11,7 @@ module INV_1 (A, Y);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.0735445, 0.070339);
+    (A => Y) = (0.073464, 0.0702703);
   endspecify
 endmodule
 `endcelldefine

@@ -23,12 +23,13 @@ from .placement import terminals
 
 def activ_rows(device, t, r):
     """(bottom, top) in nm of a device's activ: NMOS against the gap, a PMOS as wide as its band
-    across it, and a narrower PMOS as high as a drain contact allows, so its contacts leave the
-    through track and the lower PMOS track free while its gate reaches down to the gap."""
+    across it, and a narrower PMOS as high as a drain contact allows while its gate keeps Gat_b
+    from the poly row along the top of the band, so its contacts leave the through track free,
+    its gate reaches down to the gap, and the top row passes over it."""
     if device.band == "n":
         return nm(t.nmos_top) - nm(device.w), nm(t.nmos_top)
     if nm(device.w) < nm(t.wp_max):
-        top = nm(t.pmos_drain_ceiling + r["Cnt_c"])
+        top = min(nm(t.pmos_drain_ceiling + r["Cnt_c"]), nm(t.pmos_top + r["Gat_d"] - r["Gat_b"] - r["Gat_c"]))
         return top - nm(device.w), top
     return nm(t.pmos_bottom), nm(t.pmos_bottom) + nm(device.w)
 
@@ -36,6 +37,11 @@ def activ_rows(device, t, r):
 def reaches_top_row(device, t, r):
     """True where a PMOS gate's cap reaches the poly row along the top of the band."""
     return device.band == "p" and activ_rows(device, t, r)[1] + nm(r["Gat_c"]) > nm(t.pmos_top + r["Gat_d"])
+
+
+def clear_of(shape, boxes, space):
+    """True where shape keeps space in nm from every (x1, y1, x2, y2) box."""
+    return all(distance(shape, Rect(shape.layer, *box)) >= space for box in boxes)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -343,6 +349,111 @@ class Catalogue:
                 # wire on the through track above it
                 sideways = shapes[:2] + (Rect(layers.METAL1, x - cont // 2 - cover, c1, x + cont // 2 + cover, c2),)
                 self.add(Element(f"pch{k}", "gatecontact", sideways, (f"pl{k}", self.m1_vertex(x, self.gate_row))))
+        self._field_poly(lanes, rows)
+
+    def _field_poly(self, lanes, rows):
+        """Poly and gate contacts off the gap's rows, wherever they keep clear of every activ.
+
+        Poly runs along each signal track that lies inside a band, and along each lane
+        between the poly rows, where it keeps Gat_d from the activ; a PMOS gate under
+        the top row may rise to it on its own lane; a gate contact sits on the through
+        track or a band's signal track at any lane where its cut keeps Cnt_e from the
+        activ. So a gate may be reached from above or below a device narrower than its
+        band.
+        """
+        t, r = self.t, self.r
+        length = nm(r["Gat_a"])
+        half = length // 2
+        space = nm(r["Gat_b"])
+        band_rows = [y for y in self.signal_rows
+                     if all(y + half + space <= y1 or y - half - space >= y2 for y1, y2 in rows.values())]
+        # a gate whose poly covers a band row on its lane is that row's vertex there
+        for band in ("n", "p"):
+            for lane, device in self.gates[band].items():
+                gate = self.elements[f"g{device.name}"].shapes[0]
+                for y in band_rows:
+                    if gate.y1 <= y - half and gate.y2 >= y + half:
+                        self.alias[f"py{y}_{lane}"] = f"pl{lane}" if band == "n" else f"gp{lane}"
+
+        def clear(shape, space):
+            return clear_of(shape, self.activ.values(), space)
+
+        gat_d = nm(r["Gat_d"])
+        xs = {k: self.columns.x(k) for k in lanes}
+        self.columns_of = {x: k for k, x in xs.items()}
+        for y in band_rows:
+            runs, run = [], []
+            for a, b in zip(lanes, lanes[1:]):
+                shape = Rect(layers.GATPOLY, xs[a] - half, y - half, xs[b] + half, y + half)
+                if clear(shape, gat_d):
+                    run = run or [a]
+                    run.append(b)
+                else:
+                    if run:
+                        runs.append(run)
+                    run = []
+            if run:
+                runs.append(run)
+            for run in runs:
+                self._chain(layers.GATPOLY, True, y - half, y + half, [xs[k] for k in run],
+                            lambda a, b, y=y: f"py{y}_{self.columns_of[a]}_{self.columns_of[b]}",
+                            lambda x, y=y: self.vertex(f"py{y}_{self.columns_of[x]}"), "poly", half)
+
+        # along the lanes: between the band rows and the gap's rows, the gap itself excepted
+        named = sorted([(y1 + half, rows_name) for rows_name, (y1, _) in rows.items()] +
+                       [(y, None) for y in band_rows])
+        def vertex(k, y, name):
+            return self.vertex(f"{name}{k}" if name else f"py{y}_{k}")
+        for k in lanes:
+            x = xs[k]
+            run = []
+            for (ya, na), (yb, nb) in zip(named, named[1:]):
+                shape = Rect(layers.GATPOLY, x - half, ya - half, x + half, yb + half)
+                if (na, nb) != ("pl", "ph") and clear(shape, gat_d):
+                    run = run or [(ya, na)]
+                    run.append((yb, nb))
+                else:
+                    if len(run) > 1:
+                        self._lane_chain(k, x, run, vertex)
+                    run = []
+            if len(run) > 1:
+                self._lane_chain(k, x, run, vertex)
+
+        cont = nm(r["Cnt_a"])
+        enclosure, cover = nm(r["Cnt_d"]), nm(r["M1_c1"])
+        cnt_e = nm(r["Cnt_e"])
+        high = [(y, f"py{y}_") for y in band_rows] + [(nm(t.through_track), "ph")]
+        for k in lanes:
+            x = xs[k]
+            if x not in self.lane_index:
+                continue
+            for y, prefix in high:
+                cut = Rect(layers.CONT, x - cont // 2, y - cont // 2, x + cont // 2, y + cont // 2)
+                pad = Rect(layers.GATPOLY, cut.x1 - enclosure, cut.y1 - enclosure, cut.x2 + enclosure, cut.y2 + enclosure)
+                if not (clear(cut, cnt_e) and clear(pad, gat_d)):
+                    continue
+                vertices = (self.vertex(f"{prefix}{k}"), self.m1_vertex(x, y))
+                self.add(Element(f"pc{k}_{y}", "gatecontact",
+                                 (cut, pad, Rect(layers.METAL1, cut.x1, cut.y1 - cover, cut.x2, cut.y2 + cover)), vertices))
+                self.add(Element(f"pch{k}_{y}", "gatecontact",
+                                 (cut, pad, Rect(layers.METAL1, cut.x1 - cover, cut.y1, cut.x2 + cover, cut.y2)), vertices))
+
+        # a PMOS gate under the top row may rise to it on its own lane
+        if "pt" in rows:
+            for lane, device in sorted(self.gates["p"].items()):
+                gate = self.elements[f"g{device.name}"].shapes[0]
+                shape = Rect(layers.GATPOLY, gate.x1, gate.y2, gate.x2, rows["pt"][1])
+                if f"pt{lane}" in self.alias or lane not in lanes or not clear(shape, gat_d):
+                    continue
+                element = Element(f"pe{lane}", "poly", (shape,), (f"gp{lane}", f"pt{lane}"), cost=shape.height)
+                self.add(element)
+                self.lines.append((layers.GATPOLY, False, gate.x1, gate.x2, [(element.name, shape)]))
+
+    def _lane_chain(self, k, x, run, vertex):
+        half = nm(self.r["Gat_a"]) // 2
+        index = {y: (y, name) for y, name in run}
+        self._chain(layers.GATPOLY, False, x - half, x + half, [y for y, _ in run],
+                    lambda a, b: f"pu{k}_{a}_{b}", lambda y: vertex(k, *index[y]), "poly", half)
 
     def vertex(self, name):
         return self.alias.get(name, name)
@@ -433,7 +544,7 @@ class Catalogue:
             if layer != a.layer:
                 continue
             if horizontal:
-                if not (a.y1 <= low and a.y2 >= high and b.y1 <= low and b.y2 >= high):
+                if not (a.y1 < high and a.y2 > low and b.y1 < high and b.y2 > low):
                     continue
                 left, right = (a, b) if a.x2 <= b.x1 else (b, a)
                 start, end = left.x2, right.x1
@@ -445,7 +556,7 @@ class Catalogue:
                                      enumerate((Rect(r.layer, r.x1, r.y1, r.x2, low), Rect(r.layer, r.x1, high, r.x2, r.y2)))
                                      if part.height > 0]
             else:
-                if not (a.x1 <= low and a.x2 >= high and b.x1 <= low and b.x2 >= high):
+                if not (a.x1 < high and a.x2 > low and b.x1 < high and b.x2 > low):
                     continue
                 left, right = (a, b) if a.y2 <= b.y1 else (b, a)
                 start, end = left.y2, right.y1
@@ -488,6 +599,27 @@ class Catalogue:
             if union_area(own + theirs) >= rule.area:
                 found.append(other)
         return found
+
+    def area_pairs(self, name, layer):
+        """Pairs of elements that merge with name, or with name and each other, and bring the three
+        over the layer's area rule where neither alone does, such as the next segments of a chain."""
+        rule = self.rules[layer]
+        singles = set(self.area_partners(name, layer))
+        shapes = lambda element: [s for s in self.elements[element].shapes if s.layer == layer]
+        legal = lambda a, b: self.pairs.get(tuple(sorted((a, b)))) != CLASH
+        own = shapes(name)
+        near = [p for p in sorted(self.merges[name][layer]) if p not in singles and legal(name, p)]
+        found = set()
+        for p in near:
+            for q in sorted((self.merges[p][layer] | self.merges[name][layer]) - {name, p}):
+                if q in singles or not legal(name, q) or not legal(p, q):
+                    continue
+                pair = frozenset((p, q))
+                if pair in found:
+                    continue
+                if union_area(own + shapes(p) + shapes(q)) >= rule.area:
+                    found.add(pair)
+        return sorted(tuple(sorted(pair)) for pair in found)
 
     # ------------------------------------------------------------------
     # Nets

@@ -16,7 +16,7 @@ from pathlib import Path
 
 import ortools
 
-GENERATOR = "seven_carry.cellgen 1"
+GENERATOR = "seven_carry.cellgen 2"
 RULE = "# " + "-" * 78
 
 

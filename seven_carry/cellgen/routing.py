@@ -3,9 +3,11 @@
 # ------------------------------------------------------------------------------
 """Each net picks elements of the catalogue that join all its terminals.
 
-Connectivity is a single-commodity flow per net from its root terminal, in
-which every vertex and element that the net uses takes one unit, so what a
-net uses is one connected piece.
+Connectivity is a single-commodity flow per net from its root terminal to
+each other terminal and to its pin, through the vertices and elements that
+the net uses. A piece that joins nothing is left out of the result, since
+it keeps every rule from the other nets. A routing is searched first
+without the objective and then improved from it as a hint.
 """
 
 import dataclasses
@@ -130,16 +132,33 @@ class Router:
                 if kind != MERGE and (net, b) in self.use:
                     bridged(net, self.use[(net, a)], self.use[(net, b)], kind)
 
-        # area of every connected shape, held on merged pairs
+        # area of every connected shape, held on the elements that merge with a small one: one
+        # that brings it over the rule, or two
+        def on(net, name):
+            return 1 if fixed.get(name) == net else self.use.get((net, name), 0)
+
         for name, nets in users.items():
             for layer in AREA_LAYERS:
                 if not c.small(name, layer):
                     continue
                 partners = c.area_partners(name, layer)
+                pairs = c.area_pairs(name, layer)
                 for net in nets:
                     if any(fixed.get(p) == net for p in partners):
                         continue
                     ways = [self.use[(net, p)] for p in partners if (net, p) in self.use]
+                    held = False
+                    for p, q in pairs:
+                        first, second = on(net, p), on(net, q)
+                        if isinstance(first, int) and isinstance(second, int):
+                            held = held or bool(first and second)
+                            continue
+                        both = m.NewBoolVar("")
+                        m.Add(both <= first)
+                        m.Add(both <= second)
+                        ways.append(both)
+                    if held:
+                        continue
                     if ways:
                         m.Add(self.use[(net, name)] <= sum(ways))
                     else:
@@ -206,32 +225,32 @@ class Router:
             if not terminals:
                 raise ValueError(f"net {net} has no terminal")
 
-            # flow from the root through every used vertex and element
+            # flow from the root to every other terminal and to the chosen pin, through used
+            # vertices and elements only; what no terminal needs is pruned after the solve
             root = terminals[0]
-            nodes = len(vertex_use) + len(names)
+            pins = [name for name in names if c.elements[name].kind == "pin"]
+            sinks = len(terminals) - 1 + (1 if pins else 0)
             balance = defaultdict(int)
             for vertex, touching in incidence.items():
                 if vertex not in vertex_use:
                     continue
                 for name in touching:
-                    forward = m.NewIntVar(0, nodes, "")
-                    backward = m.NewIntVar(0, nodes, "")
+                    forward = m.NewIntVar(0, sinks, "")
+                    backward = m.NewIntVar(0, sinks, "")
                     element = self.use[(net, name)]
-                    m.Add(forward <= nodes * element)
-                    m.Add(backward <= nodes * element)
-                    if not isinstance(vertex_use[vertex], int):
-                        m.Add(forward <= nodes * vertex_use[vertex])
-                        m.Add(backward <= nodes * vertex_use[vertex])
+                    m.Add(forward <= sinks * element)
+                    m.Add(backward <= sinks * element)
                     balance[vertex] += backward - forward
                     balance[name] += forward - backward
-            total = sum(vertex_use.values()) + sum(self.use[(net, name)] for name in names)
-            for vertex, value in vertex_use.items():
+            for vertex in vertex_use:
                 if vertex == root:
-                    m.Add(-balance[vertex] == total - 1)
+                    m.Add(-balance[vertex] == sinks)
+                elif vertex in terminals:
+                    m.Add(balance[vertex] == 1)
                 else:
-                    m.Add(balance[vertex] == value)
+                    m.Add(balance[vertex] == 0)
             for name in names:
-                m.Add(balance[name] == self.use[(net, name)])
+                m.Add(balance[name] == (self.use[(net, name)] if name in pins else 0))
 
         # a vertex carries one net
         shared = defaultdict(list)
@@ -272,21 +291,74 @@ class Router:
     # Solve
     # ------------------------------------------------------------------
 
+    def connected(self, net, names):
+        """Elements of names joined to the net's terminals through shared vertices or merged shapes.
+
+        The flow needs only the terminals joined, so a solution may hold pieces that join
+        nothing; they keep every rule from the other nets and are left out of the drawing.
+        """
+        c = self.c
+        names = set(names)
+        fixed = {e.name for e in c.elements.values() if e.fixed == net}
+        by_vertex = defaultdict(set)
+        for name in names | fixed:
+            for vertex in c.elements[name].vertices:
+                by_vertex[c.vertex(vertex)].add(name)
+        reached = set()
+        todo = [name for name in names | fixed
+                if any(c.vertex(v) in self.terminals.get(net, ()) for v in c.elements[name].vertices)]
+        while todo:
+            name = todo.pop()
+            if name in reached:
+                continue
+            reached.add(name)
+            for vertex in c.elements[name].vertices:
+                todo.extend(by_vertex[c.vertex(vertex)] - reached)
+            for layer_merges in c.merges[name].values():
+                todo.extend((layer_merges & (names | fixed)) - reached)
+        return reached & names
+
     def solve(self, time_limit=10.0):
+        """Routing within time_limit deterministic units: a feasible routing first, without the
+        objective, then the objective from that routing as a hint in the units left."""
+        first = self.model.clone()
+        first.ClearObjective()
+        code, values, spent = self._run(first, time_limit)
+        if code == cp_model.INFEASIBLE:
+            return Routing(INFEASIBLE, deterministic_time=spent)
+        if values is None:
+            return Routing(UNKNOWN, deterministic_time=spent)
+        status = FEASIBLE
+        if time_limit - spent > 0:
+            self.model.ClearHints()
+            for index, value in enumerate(values):
+                self.model.AddHint(self.model.GetIntVarFromProtoIndex(index), value)
+            code, better, more = self._run(self.model, time_limit - spent)
+            spent += more
+            if better is not None:
+                values = better
+                status = OPTIMAL if code == cp_model.OPTIMAL else FEASIBLE
+        objective = self.model.Proto().objective
+        result = Routing(status, deterministic_time=spent)
+        result.objective = int(round(objective.offset + sum(
+            coefficient * values[index] for index, coefficient in zip(objective.vars, objective.coeffs))))
+        nets = defaultdict(list)
+        for (net, name), var in self.use.items():
+            if values[var.Index()]:
+                nets[net].append(name)
+        result.nets = {net: sorted(self.connected(net, names)) for net, names in sorted(nets.items())}
+        result.tracks = sum(values[var.Index()] for var in self.track_use.values())
+        return result
+
+    @staticmethod
+    def _run(model, time_limit):
+        """(status code, every variable's value or None, deterministic time) of one solve."""
         solver = cp_model.CpSolver()
         solver.parameters.num_workers = 1
         solver.parameters.random_seed = SEED
         solver.parameters.max_deterministic_time = time_limit
-        code = solver.Solve(self.model)
-        status = {cp_model.OPTIMAL: OPTIMAL, cp_model.FEASIBLE: FEASIBLE,
-                  cp_model.INFEASIBLE: INFEASIBLE}.get(code, UNKNOWN)
-        result = Routing(status, deterministic_time=solver.deterministic_time)
-        if status in (OPTIMAL, FEASIBLE):
-            nets = defaultdict(list)
-            for (net, name), var in self.use.items():
-                if solver.Value(var):
-                    nets[net].append(name)
-            result.nets = {net: sorted(names) for net, names in sorted(nets.items())}
-            result.objective = int(round(solver.ObjectiveValue()))
-            result.tracks = sum(solver.Value(var) for var in self.track_use.values())
-        return result
+        code = solver.Solve(model)
+        values = None
+        if code in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+            values = list(solver.ResponseProto().solution)
+        return code, values, solver.deterministic_time
