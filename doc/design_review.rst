@@ -173,6 +173,9 @@ The cases below were found while the cells were drawn and signed off, and each c
    * - Connectivity as a count of units
      - The routing flow sent one unit to every vertex and element a net used, so a solve had to account for every shape exactly. In a probe script outside the repository, net A of XOR2_DCVSL_1 alone, in a placement near the drawing's and with the field poly of the row above, took 73 deterministic units to find a routing without the objective.
      - The flow runs from the root to the terminals and the pin only, a piece that joins nothing is left out of the result (``Router.connected``; ``test_piece_that_joins_nothing_is_left_out``), and a routing is searched without the objective before it is improved. Net A alone then took 0.39 units in the same probe. ``test_known_xor_layout_is_found`` routes XOR2_DCVSL_1 placed as drawn at 17 sites.
+   * - Width search of the committed XOR2_DCVSL_1
+     - In the width runs of the model of cea658c (``seven_carry.cellgen.search.width`` with its default limits, one process a width, eight at once on this machine), 1 to 9 sites are infeasible under the placement model, 10 sites was proven infeasible by the placement model and the trapped-gate cuts (7.0 deterministic units, 17.7 s CPU), and 11 to 17 sites stayed undecided. At each of 11 to 17 sites the first 200 placements were routed and none routed: every routing was proven infeasible at 11 and 12 sites (608 and 1420 units, 1915 and 3255 s CPU), and 4, 66, 121, 118 and 117 routings were left unknown after their 10 units at 13 to 17 sites (1915 to 2393 units, 3961 to 5163 s CPU a width).
+     - ``test_known_xor_layout_is_found`` routes a placement after the committed drawing (``xor_as_drawn``) at 17 sites, with 7 Metal2 tracks, in 30 units (72.8 s CPU under the load of the width runs). A probe script outside the repository drew that routing and ran the kit's DRC and LVS decks on it: DRC reported only the chip-level density and latch-up rules that it reports on the committed drawing too, and the extracted netlist holds the 12 devices of the CDL, joined as in the CDL. The search's own limit is the listed miss of Section 5.
 
 3 Cases of the second review
 ============================
@@ -306,5 +309,7 @@ The test cases below fail today. Each stays in the suite as a strict expected fa
 
    * - Test
      - Miss
+   * - ``test_cellgen.py::test_known_xor_layout_is_found_within_the_search_limit``
+     - The width search gives each placement 10 deterministic units (``search.Limits``), and the router finds the routing of XOR2_DCVSL_1 placed as drawn only after more (``test_known_xor_layout_is_found`` gives it 30). In a probe script outside the repository, on the third placement that the search routed at 17 sites, each signal net alone took 0.6 to 1.1 units to route without the objective and A and B together with the supplies 6 units, so a placement that the search leaves undecided may still route (Section 2, "Connectivity as a count of units").
    * - ``test_template.py::test_drawn_gate_contact_clear_of_through_track``
      - ``RowCell.gate_contact`` puts the Metal1 end caps of a gate contact above and below it, so the metal reaches y = 1.26 um and a wire on the through track at y = 1.47 um is 0.13 um away, under ``M1_b``. The template's budget assumes end caps to the sides. No landed cell routes another net on the through track over a gate contact.

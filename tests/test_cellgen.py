@@ -357,6 +357,13 @@ def test_known_xor_layout_is_found():
     assert routing.tracks <= 17 // 2
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: the search gives each placement 10 deterministic units, and "
+                                       "the known layout takes more to find")
+def test_known_xor_layout_is_found_within_the_search_limit():
+    routing = Router(xor_as_drawn()).solve(search.Limits().routing)
+    assert routing.status in (OPTIMAL, FEASIBLE)
+
+
 # ------------------------------------------------------------------------------
 # Placements
 # ------------------------------------------------------------------------------
