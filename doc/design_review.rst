@@ -58,7 +58,7 @@ The plan was reviewed before any design work, and every finding changed it. The 
    * - R8
      - A 7 by 7 library at three corners costs about 2 CPU hours of transients.
      - serious
-     - The budget is counted in transients, grids may be 5 by 5, steps follow each grid point and side states are pruned.
+     - The budget is counted in transients, steps follow each grid point and side states are pruned.
      - ``make lib`` prints the transient count and CPU time of every cell and corner and keeps them in ``build/characterise/budget.csv``. ``.ci/run`` prints its wall and CPU time.
    * - R9
      - The kit's spiceinit follows ``$PDK``, which names another kit on this machine, and ngspice ran two threads.
@@ -176,6 +176,9 @@ The cases below were found while the cells were drawn and signed off, and each c
    * - Width search of the committed XOR2_DCVSL_1
      - In the width runs of the model of cea658c (``seven_carry.cellgen.search.width`` with its default limits, one process a width, eight at once on this machine), 1 to 9 sites are infeasible under the placement model, 10 sites was proven infeasible by the placement model and the trapped-gate cuts (7.0 deterministic units, 17.7 s CPU), and 11 to 17 sites stayed undecided. At each of 11 to 17 sites the first 200 placements were routed and none routed: every routing was proven infeasible at 11 and 12 sites (608 and 1420 units, 1915 and 3255 s CPU), and 4, 66, 121, 118 and 117 routings were left unknown after their 10 units at 13 to 17 sites (1915 to 2393 units, 3961 to 5163 s CPU a width).
      - ``test_known_xor_layout_is_found`` routes a placement after the committed drawing (``xor_as_drawn``) at 17 sites, with 7 Metal2 tracks, in 30 units (72.8 s CPU under the load of the width runs). A probe script outside the repository drew that routing and ran the kit's DRC and LVS decks on it: DRC reported only the chip-level density and latch-up rules that it reports on the committed drawing too, and the extracted netlist holds the 12 devices of the CDL, joined as in the CDL. The search's own limit is the listed miss of Section 5.
+   * - Tables between points
+     - Where OpenSTA interpolates between grid points, ``seven_carry.between`` on the Liberty of dd763f9 put CI to S of FA_HYB_1 7.2% and X of XOR2_DCVSL_1 11.0% off ngspice.
+     - Denser grids; ``tests/test_between.py`` holds every arc within 5% or 2 ps.
 
 3 Cases of the second review
 ============================

@@ -38,11 +38,16 @@ PROCESSES = ("tt", "ss", "ff")
 # Grids and simulation settings
 # ------------------------------------------------------------------------------
 
-SLEWS = {7: (10e-12, 30e-12, 70e-12, 150e-12, 350e-12, 750e-12, 1.5e-9),
-         5: (10e-12, 50e-12, 200e-12, 600e-12, 1.5e-9)}
-LOADS = {7: (0.5e-15, 2e-15, 5e-15, 12e-15, 30e-15, 70e-15, 150e-15),
-         5: (0.5e-15, 3e-15, 12e-15, 45e-15, 150e-15)}
-WIDE_GRID_STATES = 2        # side states an input may have and still get the 7 by 7 grid
+# OpenSTA reads a table between its points bilinearly, so the grids are dense
+# where the tables bend. The pass-gate sum of FA_HYB_1 turns between 50 and 400 ps
+# of input slew. At slow edges the X fall transition of XOR2_DCVSL_1 dips to a
+# minimum between 5 and 15 fF that moves with the slew, so that cell has its own
+# grid, dense in load up to 36 fF.
+SLEWS = (10e-12, 30e-12, 60e-12, 100e-12, 150e-12, 250e-12, 400e-12, 750e-12, 1.5e-9)
+LOADS = (0.5e-15, 2e-15, 5e-15, 12e-15, 30e-15, 70e-15, 150e-15)
+GRIDS = {"XOR2_DCVSL_1": ((10e-12, 35e-12, 65e-12, 120e-12, 230e-12, 430e-12, 590e-12, 800e-12, 1.1e-9, 1.5e-9),
+                          (0.5e-15, 1e-15, 2e-15, 3e-15, 4.2e-15, 6e-15, 8.7e-15, 12e-15, 18e-15, 25e-15, 36e-15,
+                           75e-15, 150e-15))}
 
 # signoff takes pin capacitance from an edge of 50 ps at the lightest load
 PIN_SLEW      = 50e-12
@@ -171,10 +176,8 @@ def read_cell(name, root, functions=FUNCTIONS):
 
 
 def grid(cell):
-    """(slews, loads) of the cell: 7 by 7, or 5 by 5 where an input has many side states."""
-    states = 2 ** max(len(cell.inputs) - 1, 0)
-    size = 7 if states <= WIDE_GRID_STATES else 5
-    return SLEWS[size], LOADS[size]
+    """(slews, loads) of the cell's tables."""
+    return GRIDS.get(cell.name, (SLEWS, LOADS))
 
 
 # ------------------------------------------------------------------------------
@@ -593,7 +596,7 @@ def characterise(names, root, corner_names=None, jobs=None, output=None):
     for corner in chosen:
         views = [view for (cell, at), (view, _) in zip(pairs, done) if at == corner]
         library = liberty.Library(f"seven_carry_{corner.label}", corner.vdd, corner.temp,
-                                  views, max(max(slews) for slews in SLEWS.values()))
+                                  views, max(max(slews) for slews, _ in [(SLEWS, LOADS), *GRIDS.values()]))
         liberty.write(Path(output or root / OUTPUT) / f"seven_carry_{corner.label}.lib", library)
     for (cell, corner), (_, budget) in zip(pairs, done):
         budgets.append((cell.name, corner.name, budget))

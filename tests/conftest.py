@@ -92,8 +92,9 @@ def schematic_libraries(tmp_path_factory):
     """tt Liberty of XOR2_DCVSL_1 and FA_HYB_1 on their schematic netlists, on a coarse grid, once a session."""
     root = project(tmp_path_factory.mktemp("characterise"), ["XOR2_DCVSL_1", "FA_HYB_1"])
     patch = pytest.MonkeyPatch()
-    patch.setattr(characterise, "SLEWS", {7: (10e-12, 200e-12, 1.5e-9), 5: (10e-12, 1.5e-9)})
-    patch.setattr(characterise, "LOADS", {7: (0.5e-15, 10e-15, 150e-15), 5: (0.5e-15, 150e-15)})
+    patch.setattr(characterise, "SLEWS", (10e-12, 200e-12, 1.5e-9))
+    patch.setattr(characterise, "LOADS", (0.5e-15, 150e-15))
+    patch.setattr(characterise, "GRIDS", {})
     try:
         budgets = characterise.characterise(["XOR2_DCVSL_1", "FA_HYB_1"], root, ["tt"], jobs=2)
     finally:

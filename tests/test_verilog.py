@@ -276,7 +276,7 @@ def assert_named_entries(text, path, cell):
 
 def test_committed_delays_are_named_entries():
     text = (ROOT / "cells" / "INV_1" / "INV_1.v").read_text()
-    assert "values[2][3] of each table" in text
+    assert "values[3][3] of each table" in text
     assert_named_entries(text, built_liberty(), "INV_1")
 
 

@@ -79,7 +79,7 @@ The source tree is laid out as below.
 
 | Folder | Contents |
 |--------|----------|
-| `seven_carry/` | row template, rule reader, layer table, PCells, layout helpers, LEF and Verilog writers, spiceinit, characteriser, Liberty writer and reader, datasheet writer, platform assembly, checks of placed blocks, block schematic writer, supply-sweep search, density deck runner, comparison bench |
+| `seven_carry/` | row template, rule reader, layer table, PCells, layout helpers, LEF and Verilog writers, spiceinit, characteriser, Liberty writer and reader, check of the Liberty between its grid points, datasheet writer, platform assembly, checks of placed blocks, block schematic writer, supply-sweep search, density deck runner, comparison bench |
 | `seven_carry/cellgen/` | exact placer and router of the logic cells: lane grid, placement enumeration, candidate shapes and their pair rules, routing model, width search, `.place` files, drawing |
 | `seven_carry/islands.py` | the island placer and grid router that still draws FA_HYB_1 |
 | `cells/CELL/` | hand-written schematic `CELL.cdl`, layout script `CELL.py`, generated solution `CELL.place` of a logic cell drawn by the model, generated Verilog `CELL.v` with specify |
