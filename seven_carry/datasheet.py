@@ -48,6 +48,12 @@ DESCRIPTIONS = {
 }
 
 
+# Conditions of the timing tables that a Liberty arc cannot carry
+TIMING_NOTES = {
+    "XOR2_DCVSL_1": "The tables hold with X and XN loaded alike. A lighter load on the other output makes a "
+                    "falling output later at slow input edges.",
+}
+
 class DatasheetError(Exception):
     """A cell whose views do not give a datasheet."""
 
@@ -405,6 +411,8 @@ def _timing(sources):
     for title, heads in (("delays", ("cell_rise", "cell_fall")), ("20% to 80% output slews", ("rise_transition", "fall_transition"))):
         body = _arc_rows(sources, keys, rows, point, heads, lambda library: library.time / 1e-12)
         lines += [f"The {title} are given below in ps.", "", table(_edge_columns(sources), body)]
+    if sources.cell in TIMING_NOTES:
+        lines += [TIMING_NOTES[sources.cell], ""]
     return lines
 
 

@@ -350,6 +350,12 @@ def test_committed_page_matches_build(cell):
     assert page(cell, REPO) == committed.read_text()
 
 
+def test_dual_output_load_is_stated_in_the_timing_section():
+    note = "The tables hold with X and XN loaded alike."
+    assert note in section((PAGES / "XOR2_DCVSL_1.rst").read_text(), 5)
+    assert note not in (PAGES / "FA_HYB_1.rst").read_text()
+
+
 def test_every_drawn_cell_has_a_page():
     drawn = sorted(path.parent.name for path in (REPO / "cells").glob("*/*.py"))
     assert sorted(path.stem for path in PAGES.glob("*.rst")) == drawn == sorted(CELLS)

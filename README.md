@@ -39,7 +39,7 @@ Liberty at the three corners of `signoff/seven_carry.limits.toml` is written to 
 
     make lib
 
-which extracts every cell with `signoff extract` and characterises the extracted netlists in ngspice, at most `JOBS` runs at a time. Each run prints its transient count and CPU time by cell and corner, and keeps them in `build/characterise/budget.csv`. The Verilog models take their path delays from the tt Liberty, so `make` runs these steps as well.
+which extracts every cell with `signoff extract` and characterises the extracted netlists in ngspice, at most `JOBS` runs at a time. Every output of a cell carries the grid point's load. The ss corner is at 125 C. At 1.08 V the slow process is slower at -40 C, and no shipped Liberty covers that case. Each run prints its transient count and CPU time by cell and corner, and keeps them in `build/characterise/budget.csv`. The Verilog models take their path delays from the tt Liberty, so `make` runs these steps as well.
 
 The blocks of `blocks/` are placed and routed with
 
