@@ -15,7 +15,6 @@ compares the wrong table or another deck stops instead of passing.
 import argparse
 import dataclasses
 import math
-import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -131,18 +130,24 @@ def axes(arcs, cell):
     return list(slews), list(loads)
 
 
-def expected(library, arcs, cell, edge, slew, load):
-    """(delay, output slew) of the slowest output of an edge at a point, from the tables, s."""
-    delay = transition = 0.0
+def edge_tables(arcs, cell, edge):
+    """[(output, kind, table)] of the delay and transition tables of every output the edge moves."""
+    found = []
     for output, level in characterise.switching(cell, edge).items():
         arc = arc_of(arcs, edge, output)
-        delay_kind, slew_kind = FIGURES[level == 1]
-        for kind in (delay_kind, slew_kind):
+        for kind in FIGURES[level == 1]:
             if kind not in arc.tables:
                 raise BetweenError(f"{cell.name}: {output} from {edge.pin} has no {kind}")
-        delay = max(delay, tables.interpolate(arc.tables[delay_kind], slew, load) * library.time)
-        transition = max(transition, tables.interpolate(arc.tables[slew_kind], slew, load) * library.time)
-    return delay, transition
+            found.append((output, kind, arc.tables[kind]))
+    return found
+
+
+def expected(library, arcs, cell, edge, slew, load):
+    """(delay, output slew) of the slowest output of an edge at a point, from the tables, s."""
+    figures = {"delay": 0.0, "slew": 0.0}
+    for _, kind, table in edge_tables(arcs, cell, edge):
+        figures[KINDS[kind]] = max(figures[KINDS[kind]], tables.interpolate(table, slew, load) * library.time)
+    return figures["delay"], figures["slew"]
 
 
 # ------------------------------------------------------------------------------
@@ -158,44 +163,28 @@ def compare(library, arcs, cell, corner, edges, slews, loads, results, grid_poin
     """
     rows = []
     for edge in edges:
-        for output, level in characterise.switching(cell, edge).items():
-            arc = arc_of(arcs, edge, output)
-            for kind in FIGURES[level == 1]:
-                if kind not in arc.tables:
-                    raise BetweenError(f"{cell.name}: {output} from {edge.pin} has no {kind}")
-                table = arc.tables[kind]
-                for point, figures in results.items():
-                    if point.edge != edge:
-                        continue
-                    slew, load = slews[point.slew], loads[point.load]
-                    simulated = figures[KINDS[kind]].get(output)
-                    if simulated is None:
-                        raise BetweenError(f"{cell.name} at {corner}, {edge.name}: the run gives no {KINDS[kind]} of {output}")
-                    value = tables.interpolate(table, slew, load) * library.time
-                    row = Row(cell.name, corner, edge.name, output, kind, slew, load, simulated, value)
-                    if point in grid_points:
-                        if not within(simulated, value, GRID_SHARE, GRID_TIME):
-                            raise BetweenError(f"the grid point does not give its own entry, so the run and the "
-                                               f"table differ in more than interpolation: {row.line()}")
-                    else:
-                        rows.append(row)
+        for output, kind, table in edge_tables(arcs, cell, edge):
+            for point, figures in results.items():
+                if point.edge != edge:
+                    continue
+                slew, load = slews[point.slew], loads[point.load]
+                simulated = figures[KINDS[kind]].get(output)
+                if simulated is None:
+                    raise BetweenError(f"{cell.name} at {corner}, {edge.name}: the run gives no {KINDS[kind]} of {output}")
+                value = tables.interpolate(table, slew, load) * library.time
+                row = Row(cell.name, corner, edge.name, output, kind, slew, load, simulated, value)
+                if point in grid_points:
+                    if not within(simulated, value, GRID_SHARE, GRID_TIME):
+                        raise BetweenError(f"the grid point does not give its own entry, so the run and the "
+                                           f"table differ in more than interpolation: {row.line()}")
+                else:
+                    rows.append(row)
     return rows
 
 
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
-
-class Between(characterise.Simulation):
-    """Transients of one cell at one corner on axes of the caller's choice."""
-
-    def __init__(self, cell, corner, runner, root, kit, slews, loads):
-        super().__init__(cell, corner, runner, root, kit)
-        self.slews, self.loads = tuple(slews), tuple(loads)
-        self.folder = Path(root) / cell.name / corner.name
-        if self.folder.exists():
-            shutil.rmtree(self.folder)
-
 
 def check_cell(cell, corner, library, runner, root, kit, jobs):
     """Rows of every arc of one cell at one corner, and the run's budget."""
@@ -204,7 +193,7 @@ def check_cell(cell, corner, library, runner, root, kit, jobs):
         raise BetweenError(f"{library.path.name} holds no timing group of {cell.name}")
     grid_slews, grid_loads = axes(arcs, cell.name)
     slews, loads = middles(grid_slews) + [grid_slews[1]], middles(grid_loads) + [grid_loads[1]]
-    simulation = Between(cell, corner, runner, root, kit, slews, loads)
+    simulation = characterise.Simulation(cell, corner, runner, root, kit, (slews, loads), RUNS)
     edges = characterise.edges(cell)
 
     groups, grid_points = {}, set()
@@ -232,12 +221,7 @@ def check(names, root, corner_names=None, jobs=1, libraries=None):
         kit = characterise.kit_dir().resolve()
     except characterise.RuleError as error:
         raise BetweenError(str(error)) from None
-    chosen = characterise.corners(root / characterise.LIMITS)
-    if corner_names:
-        unknown = set(corner_names) - {corner.name for corner in chosen}
-        if unknown:
-            raise BetweenError(f"no corner {', '.join(sorted(unknown))} in {characterise.LIMITS}")
-        chosen = [corner for corner in chosen if corner.name in corner_names]
+    chosen = characterise.chosen_corners(root, corner_names)
     cells = [characterise.read_cell(name, root) for name in names]
     for cell in cells:
         if not cell.inputs:
@@ -254,7 +238,7 @@ def check(names, root, corner_names=None, jobs=1, libraries=None):
     runner = characterise.Runner(jobs)
     pairs = [(cell, corner) for corner in chosen for cell in cells]
     with ThreadPoolExecutor(max_workers=len(pairs)) as pool:
-        done = list(pool.map(lambda pair: check_cell(*pair, found[pair[1].name], runner, root / RUNS, kit, jobs),
+        done = list(pool.map(lambda pair: check_cell(*pair, found[pair[1].name], runner, root, kit, jobs),
                              pairs))
     rows = [row for cell_rows, _ in done for row in cell_rows]
     budgets = [(cell.name, corner.name, budget) for (cell, corner), (_, budget) in zip(pairs, done)]

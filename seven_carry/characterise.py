@@ -113,6 +113,17 @@ def corners(path):
     return found
 
 
+def chosen_corners(root, names=None):
+    """Corners of the limits file under root, only those named where names are given."""
+    found = corners(Path(root) / LIMITS)
+    if names:
+        unknown = set(names) - {corner.name for corner in found}
+        if unknown:
+            raise CharacteriseError(f"no corner {', '.join(sorted(unknown))} in {LIMITS}")
+        found = [corner for corner in found if corner.name in names]
+    return found
+
+
 @dataclasses.dataclass
 class Cell:
     name: str
@@ -306,10 +317,10 @@ class Point:
 class Simulation:
     """Transients of one cell at one corner."""
 
-    def __init__(self, cell, corner, runner, root, kit):
+    def __init__(self, cell, corner, runner, root, kit, axes=None, runs=RUNS):
         self.cell, self.corner, self.runner, self.kit = cell, corner, runner, kit
-        self.slews, self.loads = grid(cell)
-        self.folder = Path(root) / RUNS / cell.name / corner.name
+        self.slews, self.loads = axes or grid(cell)
+        self.folder = Path(root) / runs / cell.name / corner.name
         if self.folder.exists():
             shutil.rmtree(self.folder)
         self.budget = Budget()
@@ -579,12 +590,7 @@ def characterise(names, root, corner_names=None, jobs=None, output=None):
         kit = kit_dir().resolve()
     except RuleError as error:
         raise CharacteriseError(str(error)) from None
-    chosen = corners(root / LIMITS)
-    if corner_names:
-        unknown = set(corner_names) - {corner.name for corner in chosen}
-        if unknown:
-            raise CharacteriseError(f"no corner {', '.join(sorted(unknown))} in {LIMITS}")
-        chosen = [corner for corner in chosen if corner.name in corner_names]
+    chosen = chosen_corners(root, corner_names)
     cells = [read_cell(name, root) for name in names]
 
     runner = Runner(jobs)

@@ -54,6 +54,7 @@ TIMING_NOTES = {
                     "falling output later at slow input edges.",
 }
 
+
 class DatasheetError(Exception):
     """A cell whose views do not give a datasheet."""
 

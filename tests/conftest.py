@@ -93,7 +93,7 @@ def schematic_libraries(tmp_path_factory):
     root = project(tmp_path_factory.mktemp("characterise"), ["XOR2_DCVSL_1", "FA_HYB_1"])
     patch = pytest.MonkeyPatch()
     patch.setattr(characterise, "SLEWS", (10e-12, 200e-12, 1.5e-9))
-    patch.setattr(characterise, "LOADS", (0.5e-15, 150e-15))
+    patch.setattr(characterise, "LOADS", (0.5e-15, 10e-15, 150e-15))
     patch.setattr(characterise, "GRIDS", {})
     try:
         budgets = characterise.characterise(["XOR2_DCVSL_1", "FA_HYB_1"], root, ["tt"], jobs=2)

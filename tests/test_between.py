@@ -228,7 +228,7 @@ def test_cell_without_inputs_fails():
 
 
 def test_unknown_corner_fails():
-    with pytest.raises(BetweenError, match="no corner nokit"):
+    with pytest.raises(characterise.CharacteriseError, match="no corner nokit"):
         between.check(["INV_1"], REPO, ["nokit"])
 
 
