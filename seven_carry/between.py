@@ -27,7 +27,7 @@ from .characterise import CharacteriseError, Point
 RUNS      = "build/between"
 LIBRARY   = "build/lib/seven_carry_{label}.lib"
 
-# Bar of the mission: within 5% or 2 ps of ngspice
+# Liberty must re-simulate within 5% or 2 ps of ngspice
 SHARE     = 0.05
 TIME      = 2e-12
 
